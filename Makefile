@@ -1,0 +1,39 @@
+# Views, layout and sign-off of comparator_800k
+
+PDK_ROOT ?= /opt/pdk
+TCLSH ?= tclsh
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS = build/gds/comparator_800k.gds
+LEF = build/views/comparator_800k/comparator_800k.lef
+
+.PHONY: all views layout signoff test first-cut clean
+
+all: views layout signoff
+
+views:
+	$(TCLSH) bin/kowcompsizer views
+
+# Magic exits 0 even when its script is missing or stops on an error, so the
+# old outputs are removed first and the new ones must exist afterwards.
+layout:
+	rm -f $(GDS) $(LEF)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl
+	test -s $(GDS)
+	test -s $(LEF)
+
+signoff:
+	signoff run signoff/comparator_800k.toml
+
+test:
+	$(TCLSH) tests/all.tcl --flow
+
+# Hand-calculation checks of doc/first_cut.md, on the netlist from views
+first-cut: views
+	mkdir -p build/first_cut
+	cd doc/first_cut && for deck in *.sp; do \
+		ngspice -b $$deck > ../../build/first_cut/$${deck%.sp}.txt 2>&1 || exit 1; \
+		grep -E '^[a-z_0-9]+ = ' ../../build/first_cut/$${deck%.sp}.txt | sed "s/^/$${deck%.sp}: /"; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+Design review
+=============
+
+This is the project's own table of the faults found in the plan before design started, and of the cases from the second review of the plan. Each row gives the failing case, how severe it is, what was done about it, and the run or test that covers it. A row whose test belongs to a later issue says so. "Sign-off run" means ``signoff run signoff/comparator_800k.toml`` on the extracted layout, as CI runs it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - The lookup grid stopped short of the bias points of the latch nfets (VSB up to 0.74 V), the off devices of the power-down path (negative VGS), the clock switch (millivolts of VDS) and the 1.26 V corners, so every such lookup was an error.
+     - high
+     - The grid in the plan reaches nfet VSB 1.0 V, VGS -0.3 V, VDS from 0 V with points below 50 mV, and ends on 1.26 V.
+     - Later issue (lookup tables): lookup tests at VSB 0.7 V, VGS -0.1 V and VDS 1.26 V against a direct ``.op``.
+   * - 2
+     - With the mirror gate grounded in power-down, the first decisions after ``en`` rose were lost, and an ideal reference that stayed on pushed the cut ``ibias`` pin far outside the rails.
+     - high
+     - The mirror gate is the ``ibias`` pin and holds its voltage while ``en`` is low, because only the sources of the diode and of the tail mirror are switched. The benches switch the reference off with ``en`` and clamp the pin to vdd with a diode.
+     - Dynamic bench at ss_cold with the bias at 0.8, the first decision after ``en`` included (sign-off run). Powerdown bench, which prints ``ibias_pin_v`` at every corner. The adc bench comes in a later issue.
+   * - 3
+     - Without a cut, the tail and the integration nodes fell to ground after every decision and the next reset bought the channel charge of the pair back, so offset and energy could not be met together.
+     - high
+     - The NOR of the outputs drives a second switch in the tail, which stops the tail current once either output rises. The energy is measured over a whole conversion (see case 3 of the second review).
+     - Energy at all nine corners and both bias points (sign-off run). The comparison of the predicted energy with a hand C V^2 comes with the sizer. ``doc/first_cut.md`` compares the first cut's energy with a hand estimate at tt.
+   * - 4
+     - The lvt pfets at 0.35 um leak hundreds of nA at the hot fast corners, so a leaking reset pfet held an integration node up and the latch did not decide.
+     - high
+     - Every reset and latch pfet is 1 um long. Each node then leaks at most 11.9 nA at fs_hot, inside a tenth of half the tail current (``doc/first_cut.md``).
+     - Decisions at ff_hot and fs_hot in the dynamic bench (sign-off run). The sizer test at the leakage constraint's edge comes with the sizer.
+   * - 5
+     - The wrong-L-column fault could not fail the prediction check, because the compared figures moved by less than its 30 % bar.
+     - high
+     - The check biases each device at its predicted terminal voltages and compares id and gm.
+     - Later issue (prediction check and its fault entry).
+   * - 6
+     - With the latch outputs shorted the bench gave no decision time, which voids a run instead of failing the row.
+     - high
+     - The dynamic bench prints ``tdec_ns`` for every run, and a missing, wrong, double or unheld decision counts as the evaluate half period (about 625 ns).
+     - The fault entry ``latch_outputs_shorted_decision`` on ``spec:decision_time``, and ``latch_outputs_shorted`` on ``lvs`` (sign-off run). The cases in ``tests/dynamic_figures.test``.
+   * - 7
+     - CI did not fit on two cores: the offset search ran five times per CI run and paid a ``reset`` per step.
+     - high
+     - The offset search runs inside one transient without ``reset``. The budget is counted in ngspice processes.
+     - A whole CI run pinned to two cores, with process counts, in ``doc/ci_budget.md``.
+   * - 8
+     - Nine S-curve levels of 40 decisions leave the noise sigma with about 9.5 % error, so a met noise row could fail at random.
+     - medium
+     - Noise target 0.7 of the limit, at least 500 decisions per corner, and the fit's standard error written down.
+     - Later issue (S-curve bench and fit tests).
+   * - 9
+     - The total-offset row binds before the sigma row, and systematic offset had no budget.
+     - medium
+     - Offset target 1.4 mV with 0.3 mV of systematic offset, and a row that holds the S-curve centre within 0.5 mV.
+     - Offset rows with 40 samples (sign-off run). The systematic-offset row comes with the S-curve bench in a later issue.
+   * - 10
+     - Builders wrote into ``design/``, so the rebuilt check compared each view with itself.
+     - medium
+     - ``kowcompsizer views`` and the layout write only under ``build/``, and the committed views in ``design/comparator_800k/`` are compared with the built ones.
+     - The ``rebuilt`` check of the sign-off run (netlist, ``bench.param``, LEF). The sizing record joins it with the sizer.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Result
+     - What was done
+     - Covered by
+   * - 1
+     - After the tail is cut, the low latch node floats, and leakage could lift it until the NOR turns the tail on again, so the output would not stay at the rail until it is read.
+     - already handled
+     - The low latch node is not alone on a few femtofarads. The on latch nfet and the input pair tie it to the tail node, which carries the gate-source capacitance of both pair halves (about 140 fF), so 12 nA of leakage at fs_hot moves it by tens of millivolts in 525 ns. The dynamic bench now fails ``tdec_ns`` unless both outputs stay at the rails until ``clk`` falls.
+     - Dynamic bench at every corner (sign-off run). The hold cases in ``tests/dynamic_figures.test``.
+   * - 2
+     - The first conversion after power-up or a long idle starts from a discharged mirror gate and loses its first decisions.
+     - not built yet (listed)
+     - Held in the rule for the controller: after power-up, or after ``en`` has been low for more than 1 ms, ``en`` must stay high for at least 80 us before the first evaluate edge. From a discharged gate the mirror settles to 1 % of its current in 71 us at ss_cold and 0.8 of the bias (``doc/first_cut/startup_ss_cold.sp``). With ``en`` low the gate drifts by 0.45 mV in the first 10 us and by 18 mV in 1 ms at ff_hot (``doc/first_cut/hold_ff_hot.sp``), so an idle of a few conversions costs about 1 % of the current.
+     - ``kowcompsizer:controller`` in ``signoff/pending``. The adc bench in a later issue starts from a discharged gate with 0xFF first.
+   * - 3
+     - Averaging the energy over the eight compare periods counts eight decisions but only seven recharges, so a cell over the limit can pass.
+     - fixed
+     - The dynamic bench integrates over a whole nine-period conversion after a warm-up conversion and divides by the eight decisions. On the same schematic run the old window read 155 fJ instead of 174 fJ at tt, and 199 fJ instead of 229 fJ at ff_hot, where it would have passed.
+     - Energy at every corner (sign-off run). The energy cases in ``tests/dynamic_figures.test``.
+   * - 4
+     - If the bias generator needs time to restart when ``en`` rises, the diode drains the held gate meanwhile and the first decision slows down, while benches with an instantly switched reference pass.
+     - fixed
+     - The port table now states that ``ibias`` must be valid within 300 ns of ``en`` rising, and the dynamic bench delays its reference by that much. The mirror gate carries about 1.3 pF, so at ss_cold and 0.8 of the bias a delay of 300 ns, 625 ns and 1.2 us raised the first decision from 64 ns to 65 ns, 67 ns and 67 ns (``doc/first_cut/bias_delay_ss_cold.sp``).
+     - Dynamic bench at every corner (sign-off run).

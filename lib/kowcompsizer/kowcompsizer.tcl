@@ -1,0 +1,72 @@
+package require Tcl 8.6-
+package require json
+package require huddle::json
+
+namespace eval kowcompsizer {
+    variable home [file dirname [file normalize [info script]]]
+    variable usage "usage: kowcompsizer views \[--record FILE\] \[--out FOLDER\]"
+}
+
+source [file join $kowcompsizer::home topology.tcl]
+source [file join $kowcompsizer::home record.tcl]
+source [file join $kowcompsizer::home views.tcl]
+
+# Command line, returning the exit status
+proc kowcompsizer::main {arguments} {
+    variable usage
+    try {
+        set arguments [lassign $arguments command]
+        switch -- $command {
+            views {
+                return [views_command $arguments]
+            }
+            help - -h - --help {
+                puts $usage
+                return 0
+            }
+            "" {
+                puts stderr $usage
+                return 2
+            }
+            default {
+                puts stderr "kowcompsizer: unknown command \"$command\"\n$usage"
+                return 2
+            }
+        }
+    } trap {KOWCOMPSIZER USAGE} message {
+        puts stderr "kowcompsizer $command: $message\n$usage"
+        return 2
+    } trap {KOWCOMPSIZER} message {
+        puts stderr "kowcompsizer $command: [string map [list \n "\nkowcompsizer $command: "] $message]"
+        return 1
+    } on error {message options} {
+        puts stderr "kowcompsizer $command: [dict get $options -errorinfo]"
+        return 1
+    }
+}
+
+proc kowcompsizer::views_command {arguments} {
+    set options [options $arguments {--record design/comparator_800k/sizing.json --out ""}]
+    set folder [views::run [dict get $options --record] [dict get $options --out]]
+    puts "kowcompsizer views: wrote $folder"
+    return 0
+}
+
+# Options given as --name value over their defaults
+proc kowcompsizer::options {arguments defaults} {
+    set options $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments name]
+        if {![dict exists $defaults $name]} {
+            return -code error -errorcode {KOWCOMPSIZER USAGE} "unknown option \"$name\""
+        }
+        if {![llength $arguments]} {
+            return -code error -errorcode {KOWCOMPSIZER USAGE} "$name needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $name $value
+    }
+    return $options
+}
+
+package provide kowcompsizer 0.1

@@ -1,0 +1,1 @@
+package ifneeded kowcompsizer 0.1 [list source [file join $dir kowcompsizer.tcl]]

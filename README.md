@@ -1,0 +1,49 @@
+# kowcompsizer
+
+kowcompsizer sizes clocked comparators on SKY130 and writes the views that the layout and the sign-off start from. The first design is `comparator_800k`, the StrongARM latch with an nfet input pair and a current-limited tail that serves the 800 kHz binary-search ADC. Its bias is switched off by `en` while the ADC samples. The committed sizing record `design/comparator_800k/sizing.json` is the design, and every view is built from it under `build/`.
+
+## Getting started
+
+Two commands do all of the work on a fresh machine, from the repository root:
+
+```
+make
+make test
+```
+
+`make` runs the main job. It writes the views of the committed record, runs the layout script in Magic and runs the sign-off. `make test` runs our own tests and then the same three steps as test cases. It must pass before a change goes in, and it is what CI runs (`.ci/run`).
+
+The sign-off is done by `signoff`, a tool that must be installed on the machine (it is not part of this repository). Only a run whose last line reads `SIGNOFF PASS` is signed off. Open items that are still allowed to fail are listed in `signoff/pending`, one row each, as a key followed by the reason.
+
+## Tools
+
+| Tool | Version |
+|---|---|
+| tclsh with tcllib | Tcl 8.6 |
+| ngspice | 45 |
+| Magic | 8.3 |
+| Netgen | as installed |
+| python3 | 3.11 or later |
+| signoff | as installed |
+
+kowcompsizer and its tests are written in Tcl and run in plain tclsh. The sign-off runs the testbenches in ngspice and LVS in Netgen, and the layout is drawn in Magic. CI installs Tcl, tcllib, make, patch and python3 with apt-get. The EDA tools, the PDK (under `$PDK_ROOT`) and `signoff` come with the machine, and CI only checks that they are there.
+
+## Views
+
+`kowcompsizer views` reads a sizing record, checks it, and writes three files into `build/views/<cell>/`:
+
+| File | Contents |
+|---|---|
+| `<cell>.spice` | sized netlist of lvt devices, with diffusion areas and perimeters from the finger width and count |
+| `bench.param` | `.param` lines that the testbenches include (nominal bias, supply, clock, common mode, load, full scale, bits) |
+| `layout_params.tcl` | device sizes for the layout script |
+
+```
+tclsh bin/kowcompsizer views --record design/comparator_800k/sizing.json --out build/views/comparator_800k
+```
+
+Both options default to the values shown. A record with a missing or unknown key, a value that is not a number, a length under 0.35 um, a finger width other than 0.42, 1, 2 or 4 um, a finger count that is not a positive integer, or a pair with other than 4 units is refused. The message names the key (for example `devices.latch_p.l`), and nothing is written. The topology of the comparator is kept in `lib/kowcompsizer/topology.tcl`, not in the record.
+
+## Tests
+
+`tclsh tests/all.tcl` runs every `tests/*.test` file and prints each case with its result, ending with a line such as `250 passed, 0 failed`. With `--flow` it also runs `make views`, `make layout` and the sign-off as cases, keeping their output in `build/test/`. A case listed in `signoff/pending` as `kowcompsizer:test:<case>` is a known miss. It is printed but not counted while it fails, and it fails the run once it passes, until its row is removed.
