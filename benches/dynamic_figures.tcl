@@ -146,7 +146,7 @@ proc dynamic::crossings {name threshold direction {first 1} {last end}} {
             set t0 $t1
             set v0 $v1
         }
-    } else {
+    } elseif {$direction eq "fall"} {
         foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
             if {$v0 >= $threshold && $v1 < $threshold} {
                 lappend found [expr {$t0 + ($threshold - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
@@ -154,6 +154,8 @@ proc dynamic::crossings {name threshold direction {first 1} {last end}} {
             set t0 $t1
             set v0 $v1
         }
+    } else {
+        error "crossings: direction must be rise or fall, not $direction"
     }
     return $found
 }
@@ -400,4 +402,7 @@ proc dynamic::main {arguments} {
     puts [format "energy_fj = %.6g" $energy]
 }
 
-dynamic::main $argv
+# Sourced by studies for its procedures, run as a script by the sign-off
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    dynamic::main $argv
+}

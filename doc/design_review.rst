@@ -33,7 +33,7 @@ Findings of the first review
    * - 4
      - The lvt pfets at 0.35 um leak hundreds of nA at the hot fast corners, so a leaking reset pfet held an integration node up and the latch did not decide.
      - high
-     - Every reset and latch pfet is 1 um long. Each node then leaks at most 11.9 nA at fs_hot, inside a tenth of half the tail current (``doc/first_cut.md``).
+     - Every reset and latch pfet is 1 um long, and the integration nodes have no reset pfet. Each latch node then leaks at most 11.9 nA at fs_hot, inside a tenth of half the tail current (``doc/first_cut.md``).
      - Decisions at ff_hot and fs_hot in the dynamic bench (sign-off run). The sizer test at the leakage constraint's edge comes with the sizer.
    * - 5
      - The wrong-L-column fault could not fail the prediction check, because the compared figures moved by less than its 30 % bar.
@@ -91,10 +91,10 @@ Cases of the second review
    * - 3
      - Averaging the energy over the eight compare periods counts eight decisions but only seven recharges, so a cell over the limit can pass.
      - fixed
-     - The dynamic bench integrates over a whole nine-period conversion after a warm-up conversion and divides by the eight decisions. On the same schematic run the old window read 155 fJ instead of 174 fJ at tt, and 199 fJ instead of 229 fJ at ff_hot, where it would have passed.
+     - The dynamic bench integrates over a whole nine-period conversion after a warm-up conversion and divides by the eight decisions. On the same schematic waveforms the compare periods alone read 160 fJ instead of 172 fJ at tt and 213 fJ instead of 228 fJ at ff_hot, 7 % low (``doc/first_cut/energy_window.tcl`` on the runs of ``signoff sim ... dynamic --schematic``).
      - Energy at every corner (sign-off run). The energy cases in ``tests/dynamic_figures.test``.
    * - 4
      - If the bias generator needs time to restart when ``en`` rises, the diode drains the held gate meanwhile and the first decision slows down, while benches with an instantly switched reference pass.
      - fixed
-     - The port table now states that ``ibias`` must be valid within 300 ns of ``en`` rising, and the dynamic bench delays its reference by that much. The mirror gate carries about 1.3 pF, so at ss_cold and 0.8 of the bias a delay of 300 ns, 625 ns and 1.2 us raised the first decision from 64 ns to 65 ns, 67 ns and 67 ns (``doc/first_cut/bias_delay_ss_cold.sp``).
+     - The port table now states that ``ibias`` must be valid within 300 ns of ``en`` rising, and the dynamic bench delays its reference by that much. The mirror gate carries about 1.3 pF, so at ss_cold and 0.8 of the bias a delay of 300 ns, 625 ns and 1.2 us raised the first decision from 81 ns to 83 ns, 86 ns and 86 ns (``doc/first_cut/bias_delay_ss_cold.sp``).
      - Dynamic bench at every corner (sign-off run).

@@ -244,7 +244,7 @@ test views.length.limit "l = 0.35 is accepted on every group" -body {
     }
     accepted length-limit [with {*}$edits]
     regexp -all { l=0.35 } [read_file $work/length-limit/out/comparator_800k.spice]
-} -result 30
+} -result [expr {[llength $kowcompsizer::topology::instances] / 7}]
 
 # Finger width
 foreach group $groups {

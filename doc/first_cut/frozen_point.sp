@@ -22,9 +22,7 @@ ilatp lp 0 190n
 xlatp lp lp lps lps sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * devices on one integration node, for its capacitance
-vrd rd 0 0.9
 vrs rs 0 1.2
-xreset rd rs rs rs sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 vls ls 0 0.9
 vlg lg 0 1.2
 xlatns lg lg ls 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,7 +44,7 @@ let gm_latn_us = @m.xlatn.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let gm_latp_us = @m.xlatp.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
 let vgs_latn_v = v(ln)
 let vsg_latp_v = 1.2 - v(lp)
-let cdi_ff = (@m.xpair.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xpair.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xreset.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xreset.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.xlatns.msky130_fd_pr__nfet_01v8_lvt[css] + @m.xlatns.msky130_fd_pr__nfet_01v8_lvt[capbs])*1e15
+let cdi_ff = (@m.xpair.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xpair.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xlatns.msky130_fd_pr__nfet_01v8_lvt[css] + @m.xlatns.msky130_fd_pr__nfet_01v8_lvt[capbs])*1e15
 let cbuf_ff = (@m.xbufn.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xbufp.msky130_fd_pr__pfet_01v8_lvt[cgg])*1e15
 print cdi_ff cbuf_ff
 print itail_na vtail_v vgs_pair_v gm_pair_us gm_over_id cgg_pair_ff gm_latn_us gm_latp_us vgs_latn_v vsg_latp_v

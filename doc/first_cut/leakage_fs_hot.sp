@@ -1,4 +1,4 @@
-* leakage onto the integration and latch nodes at fs_hot (85 C, 1.26 V)
+* leakage onto a latch node at fs_hot (85 C, 1.26 V)
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" fs
 .temp 85
 
@@ -11,7 +11,6 @@ xoff d s s s sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=
 op
 let pfet_off_na = i(vd)*1e9
 let latch_node_na = 2*pfet_off_na
-let integration_node_na = pfet_off_na
-print pfet_off_na latch_node_na integration_node_na
+print pfet_off_na latch_node_na
 .endc
 .end

@@ -19,6 +19,10 @@ namespace eval kowcompsizer::topology {
         buffer_p        {w l nf}
         nor_n           {w l nf}
         nor_p           {w l nf}
+        enable_nand_n   {w l nf}
+        enable_nand_p   {w l nf}
+        reset_driver_n  {w l nf}
+        reset_driver_p  {w l nf}
     }
 
     # The pair lines must match units, which the record check holds at 4.
@@ -31,7 +35,7 @@ namespace eval kowcompsizer::topology {
         xpair_n2        pair            nfet  din     inn    tail     vss
         xpair_n3        pair            nfet  din     inn    tail     vss
         xpair_n4        pair            nfet  din     inn    tail     vss
-        xsw_clk         switch_clk      nfet  tail    clk    tail_a   vss
+        xsw_clk         switch_clk      nfet  tail    rst    tail_a   vss
         xsw_cut         switch_cut      nfet  tail_a  go     tail_b   vss
         xmirror_tail    mirror_tail     nfet  tail_b  ibias  tail_s   vss
         xsw_tail_en     switch_tail_en  nfet  tail_s  en     vss      vss
@@ -41,10 +45,8 @@ namespace eval kowcompsizer::topology {
         xlatch_nn       latch_n         nfet  ln      lp     din      vss
         xlatch_pp       latch_p         pfet  lp      ln     vdd      vdd
         xlatch_pn       latch_p         pfet  ln      lp     vdd      vdd
-        xreset_dip      reset           pfet  dip     clk    vdd      vdd
-        xreset_din      reset           pfet  din     clk    vdd      vdd
-        xreset_lp       reset           pfet  lp      clk    vdd      vdd
-        xreset_ln       reset           pfet  ln      clk    vdd      vdd
+        xreset_lp       reset           pfet  lp      rst    vdd      vdd
+        xreset_ln       reset           pfet  ln      rst    vdd      vdd
         xbuf_np         buffer_n        nfet  outp    lp     vss      vss
         xbuf_pp         buffer_p        pfet  outp    lp     vdd      vdd
         xbuf_nn         buffer_n        nfet  outn    ln     vss      vss
@@ -53,6 +55,12 @@ namespace eval kowcompsizer::topology {
         xnor_n2         nor_n           nfet  go      outn   vss      vss
         xnor_p1         nor_p           pfet  nor_m   outp   vdd      vdd
         xnor_p2         nor_p           pfet  go      outn   nor_m    vdd
+        xnand_n1        enable_nand_n   nfet  rst_b   clk    nand_m   vss
+        xnand_n2        enable_nand_n   nfet  nand_m  en     vss      vss
+        xnand_p1        enable_nand_p   pfet  rst_b   clk    vdd      vdd
+        xnand_p2        enable_nand_p   pfet  rst_b   en     vdd      vdd
+        xrst_n          reset_driver_n  nfet  rst     rst_b  vss      vss
+        xrst_p          reset_driver_p  pfet  rst     rst_b  vdd      vdd
     }
 
     variable models {

@@ -15,4 +15,8 @@ set devices {
     buffer_p {w 0.42 l 1 nf 1}
     nor_n {w 0.42 l 0.35 nf 1}
     nor_p {w 0.42 l 2 nf 1}
+    enable_nand_n {w 0.42 l 0.35 nf 1}
+    enable_nand_p {w 0.42 l 1 nf 1}
+    reset_driver_n {w 0.42 l 0.35 nf 1}
+    reset_driver_p {w 0.42 l 2 nf 1}
 }

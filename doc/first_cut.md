@@ -4,14 +4,16 @@ The first comparator is sized by hand so that the layout, benches and sign-off c
 
 ## Circuit
 
-The latch is a StrongARM with an nfet input pair (`inp` drives integration node `dip`, `inn` drives `din`), cross-coupled latch devices above it (latch nodes `lp` and `ln`) and four reset pfets on `dip`, `din`, `lp` and `ln`. The tail is a stack of four nfets: the `clk` switch, the cut switch, the mirror device and the `en` switch at the mirror's source. One inverter per side buffers the latch node (`outp` is the inverse of `lp`), and a NOR of `outp` and `outn` drives the cut switch, so the tail current stops as soon as either output rises. The bias diode has its own `en` switch at its source. While `en` is low both sources are open and the mirror gate, which is the `ibias` pin, keeps its voltage on the gate capacitance of the mirror.
+The latch is a StrongARM with an nfet input pair (`inp` drives integration node `dip`, `inn` drives `din`) and cross-coupled latch devices above it (latch nodes `lp` and `ln`). The tail is a stack of four nfets: the reset switch, the cut switch, the mirror device and the `en` switch at the mirror's source. One inverter per side buffers the latch node (`outp` is the inverse of `lp`), and a NOR of `outp` and `outn` drives the cut switch, so the tail current stops as soon as either output rises. The bias diode has its own `en` switch at its source. While `en` is low both sources are open and the mirror gate, which is the `ibias` pin, keeps its voltage on the gate capacitance of the mirror.
+
+A NAND of `clk` and `en` with an inverter makes `rst`, which is high only while both are high. `rst` drives the two reset pfets on the latch nodes and the top switch of the tail, so the latch stays in reset whenever `en` is low. Without this the latch went on evaluating in the sample period on the charge stored in the tail node. It left the latch nodes between the rails for the whole half period, and the buffers drew crossover current (1.1 pJ in one sample period at fs_hot, in the sign-off run of the first layout at commit 7030304). The integration nodes have no reset pfets of their own. They are precharged through the latch nfets to about a threshold below vdd, which saves their clock load and part of their swing. The offset with 40 samples did not get worse.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd | supply | 1.2 V nominal, 1.14 V to 1.26 V |
 | vss | ground | substrate and guard ring |
 | clk | input | high evaluates, low resets |
-| en | input | high enables the bias, low powers the latch down |
+| en | input | high enables the bias, low powers the latch down and holds it in reset |
 | ibias | input | 5 nA into the mirror diode, valid at most 300 ns after `en` rises, off while `en` is low |
 | inp, inn | input | differential input around 0.6 V |
 | outp, outn | output | rail-to-rail decision held until `clk` falls, `outp` high when `inp` is above `inn`, both low during reset |
@@ -29,36 +31,40 @@ All devices are `sky130_fd_pr__nfet_01v8_lvt` or `sky130_fd_pr__pfet_01v8_lvt`. 
 | switch_tail_en | 1 | 2 | 0.35 | 1 | negligible drop at the tail current |
 | switch_diode_en | 1 | 0.42 | 0.35 | 1 | |
 | latch_n | 2 | 1 | 1 | 1 | latch offset divided by the integration gain |
-| latch_p, reset | 2, 4 | 0.42 | 1 | 1 | leakage at the hot corners |
+| latch_p, reset | 2 each | 0.42 | 1 | 1 | leakage at the hot corners |
 | buffer_n, buffer_p | 2 each | 0.42 | 1 | 1 | leakage, crossover current |
 | nor_n | 2 | 0.42 | 0.35 | 1 | |
 | nor_p | 2 | 0.42 | 2 | 1 | leakage after a decision |
+| enable_nand_n | 2 | 0.42 | 0.35 | 1 | |
+| enable_nand_p | 2 | 0.42 | 1 | 1 | leakage while `clk` is high |
+| reset_driver_n | 1 | 0.42 | 0.35 | 1 | |
+| reset_driver_p | 1 | 0.42 | 2 | 1 | leakage while powered down |
 
 The bias current is 5 nA. The reference must be valid 300 ns after `en` rises (`bias.valid_after_en_s`), and the benches delay it by that much.
 
 ## Calculation
 
-The numbers below are for tt, 27 C, 1.2 V unless stated. Checks marked "frozen point" come from `doc/first_cut/frozen_point.sp`, those marked "leakage" from `doc/first_cut/leakage_ff_hot.sp` and `leakage_fs_hot.sp`, all run with `make first-cut`. Bench figures come from `signoff sim signoff/comparator_800k.toml BENCH --schematic` on the netlist written by `kowcompsizer views`, before layout.
+The numbers below are for tt, 27 C, 1.2 V unless stated. The decks in `doc/first_cut/` are run by `make first-cut`, on the netlist written by `kowcompsizer views`. Bench figures marked "schematic" come from `signoff sim signoff/comparator_800k.toml BENCH --schematic` on the same netlist, before layout.
 
 ### Tail current
 
-The mirror is 76 um over 1 um at equal length, so the tail carries 76 x 5 nA = 380 nA, or 304 nA and 456 nA at 0.8 and 1.2 of the nominal bias. The frozen point gives 417 nA with the tail device at 0.1 V. The ratio is 83 instead of 76 because the 1 um diode finger has a higher threshold than the 4 um fingers of the tail device.
+The mirror is 76 um over 1 um at equal length, so the tail carries 76 x 5 nA = 380 nA, or 304 nA and 456 nA at 0.8 and 1.2 of the nominal bias. `frozen_point.sp` gives 417 nA with the tail device at 0.1 V. The ratio is 83 instead of 76 because the 1 um diode finger has a higher threshold than the 4 um fingers of the tail device.
 
 ### Frozen integration point
 
-Each pair device carries half the tail current, about 190 nA at W/L = 8/4, which is weak inversion. With a subthreshold slope factor n of about 1.5 we expect gm/ID = 1/(n kT/q) = 26 /V and gm = 4.9 uS. The frozen point gives gm/ID = 24.7 /V, gm = 4.70 uS, VGS = 0.423 V and a tail node at 0.177 V. That leaves about 0.18 V for the two switches and the mirror, which needs roughly 4 kT/q = 0.1 V to stay saturated.
+Each pair device carries half the tail current, about 190 nA at W/L = 8/4, which is weak inversion. With a subthreshold slope factor n of about 1.5 we expect gm/ID = 1/(n kT/q) = 26 /V and gm = 4.9 uS. `frozen_point.sp` gives gm/ID = 24.7 /V, gm = 4.70 uS, VGS = 0.423 V and a tail node at 0.177 V. That leaves about 0.18 V for the two switches and the mirror, which needs roughly 4 kT/q = 0.1 V to stay saturated.
 
 ### Offset
 
-The kit's mismatch is on vth0 only, with `sw_mm_vth0` = 5.456e-3 V um for the nfet and 1.089e-2 V um for the pfet, divided by sqrt(W L). For the pair, sigma of the threshold difference is sqrt(2) x 5.456 mV / sqrt(8 x 4) = 1.36 mV. The latch nfets give sqrt(2) x 5.456 mV / sqrt(1 x 1) = 7.7 mV, which is divided by the integration gain. That gain is roughly gm/ID times the drop of the integration node before the latch conducts, 24.7 /V x 0.55 V = 14, so the latch nfets add about 0.57 mV. Together this is sqrt(1.36^2 + 0.57^2) = 1.48 mV. The latch pfets join later in the decision, and their share is left to the simulation.
+The kit's mismatch is on vth0 only, with `sw_mm_vth0` = 5.456e-3 V um for the nfet and 1.089e-2 V um for the pfet, divided by sqrt(W L). For the pair, sigma of the threshold difference is sqrt(2) x 5.456 mV / sqrt(8 x 4) = 1.36 mV. The latch nfets give sqrt(2) x 5.456 mV / sqrt(1 x 1) = 7.7 mV, which is divided by the integration gain. That gain is roughly gm/ID times the drop of the latch node before the latch pfets conduct, 24.7 /V x 0.53 V = 13, so the latch nfets add about 0.59 mV. Together this is sqrt(1.36^2 + 0.59^2) = 1.48 mV. The latch pfets join later in the decision, and their share is left to the simulation.
 
-The offset bench on the schematic at tt gave sigma = 1.44 mV and mean = 0.11 mV over 40 samples (`signoff sim ... offset --schematic --samples 40`), so mean plus 3 sigma is 4.43 mV. The design target is 1.4 mV and the first cut misses it by 0.04 mV. The pair sits at the longest length of the lookup grid, and a larger pair costs about 1 fJ per um2 of pair area per decision (see Energy), so we left it there.
+The offset bench (schematic, tt, 40 samples) gave sigma = 1.38 mV and a mean of 0.16 mV, so mean plus 3 sigma is 4.30 mV. The hand estimate is 7 % high, so the latch devices are divided by a larger gain than the rough figure above. The design target of 1.4 mV is met on the schematic.
 
 ### Integration and regeneration
 
-The integration node has 4.3 fF of device capacitance (frozen point) before wiring. It must fall by about the latch nfet's VGS, 0.48 V, before the latch conducts: 4.3 fF x 0.48 V / 208 nA = 10 ns. The latch node carries about 17 fF (buffer gates 3.6 fF, the other side's latch gates and the drains) and must then fall by the latch pfet's VSG, 0.53 V, with the integration node in series: 21 fF x 0.53 V / 208 nA = 54 ns. Regeneration has a time constant of C/gm = 17 fF / (4.2 + 2.2 uS) = 2.7 ns, and growing the 14 mV left by integration at 1 mV input to 0.6 V takes ln(43) = 3.8 time constants, or 10 ns. The estimate is about 75 ns.
+The integration node has 4.1 fF of device capacitance (`frozen_point.sp`) before wiring, and the latch node about 17 fF (buffer gates 3.6 fF, the other side's latch gates and the drains). Because the integration node is precharged through the latch nfet, the latch nfet conducts from the start, and both nodes discharge together with half the tail current until the latch node has fallen by the latch pfet's VSG, 0.53 V: 21 fF x 0.53 V / 208 nA = 54 ns. Regeneration has a time constant of C/gm = 17 fF / (4.2 + 2.2 uS) = 2.7 ns, and growing the 13 mV left by integration at 1 mV input to 0.6 V takes ln(46) = 3.8 time constants, or 10 ns. The estimate is about 64 ns.
 
-The dynamic bench on the schematic gave 55 ns and 45 ns at 0.8 and 1.2 of the bias at tt. The hand estimate is high because the tail node enters evaluation charged from the reset phase, so the first part of the integration runs faster than the mirror current alone. Over all nine corners the slowest decision was 70 ns (sf_cold, 0.8 bias), inside the 150 ns target.
+The dynamic bench (schematic, tt) gave 64 ns and 52 ns at 0.8 and 1.2 of the bias. Over all nine corners the slowest decision was 78 ns (sf_cold, 0.8 of the bias), inside the 150 ns target.
 
 ### Energy
 
@@ -68,28 +74,31 @@ Per decision at tt the switched charges are:
 |---|---|
 | load on the winning output, 20 fF x 1.2 V^2 | 29 |
 | latch nodes, one fully and one by 0.4 V | 33 |
-| integration nodes, both by about 1.6 V with the clock kick | 17 |
+| integration nodes, both by about 0.5 V from their precharge | 5 |
 | tail node, 0.12 V on about 140 fF of pair gate-source capacitance | 20 |
-| clock, about 15 fF of gates | 22 |
+| clock input, NAND gates of about 5 fF | 7 |
+| `rst` and `rst_b`, about 19 fF together | 27 |
 | bias branch, 5 nA x 1.2 V x 1.25 us | 8 |
 | total, without crossover currents | 129 |
 
-The dynamic bench gave 161 fJ and 174 fJ at tt for 0.8 and 1.2 of the bias, and 147 fJ to 235 fJ over the nine corners. The difference to the hand estimate is mostly crossover current in the output inverters, whose input falls slowly because the tail current is limited, and leakage at 85 C. The first cut misses the 160 fJ design target at most corners, and the 200 fJ limit at ff_hot (233 fJ) and fs_hot (235 fJ). Before settling we ran exploratory schematic variants, which are not kept in the repository: a shorter and wider pair of the same area, a 24 um2 pair, a longer or a three-stage output buffer, a static latch behind the buffers, no reset on the integration nodes, the reset gated by `en`, and half or twice the tail current. None of them brought ff_hot and fs_hot under 200 fJ. The 24 um2 pair came closest, at 213 fJ to 218 fJ, and costs offset.
+The dynamic bench (schematic) gave 159 fJ and 172 fJ at tt for 0.8 and 1.2 of the bias, and 144 fJ to 239 fJ over the nine corners. The difference to the hand estimate is mostly crossover current in the output inverters, whose input falls slowly because the tail current is limited, and leakage at 85 C. The first cut misses the 160 fJ design target at most corners, and the 200 fJ limit at ff_hot (229 fJ) and fs_hot (239 fJ).
 
-### Leakage on the integration nodes
+Before settling we ran exploratory schematic variants, which are not kept in the repository: a shorter and wider pair of the same area, a 24 um2 pair, a longer or a three-stage output buffer, a static latch behind the buffers, half or twice the tail current, and the present circuit with lumped wiring capacitance taken from the first extraction. None of them brought ff_hot and fs_hot under 200 fJ. With the extracted wiring added, the energy rose by 50 fJ to 100 fJ at every corner, so the layout has to keep the switched nodes short.
 
-An off lvt pfet of 0.42/1 um with 1.26 V across it leaks 1.89 nA at ff_hot and 5.95 nA at fs_hot (leakage). The latch node carries two of them (reset and latch pfet), 3.8 nA and 11.9 nA, and the integration node one, 1.9 nA and 5.9 nA. The design target is a tenth of half the tail current, 417 nA x 0.8 / 20 = 16.7 nA at 0.8 of the bias, so every node is inside it.
+### Leakage on the latch nodes
+
+An off lvt pfet of 0.42/1 um with 1.26 V across it leaks 1.89 nA at ff_hot and 5.95 nA at fs_hot (`leakage_ff_hot.sp`, `leakage_fs_hot.sp`). The latch node carries two of them (reset and latch pfet), 3.8 nA and 11.9 nA. The integration node has no pfet on it and sees this leakage only through the latch nfet. The design target is a tenth of half the tail current, 417 nA x 0.8 / 20 = 16.7 nA at 0.8 of the bias, so every node is inside it.
 
 ### Power-down current
 
-With `en` and `clk` low the nodes rest at vdd, and the two output inverters each have an off pfet with the whole supply across it. The powerdown bench on the schematic gave 0.02 nA to 11.9 nA, the largest at fs_hot. This is inside the 20 nA limit but above the 10 nA target. A 2 um buffer pfet would bring it to about 4 nA, but cost 10 fJ to 15 fJ per decision at the cold corners.
+With `en` and `clk` low the latch nodes rest at vdd. The two output inverters and the `rst` driver each have an off pfet with the whole supply across it. The powerdown bench (schematic) gave 0.02 nA to 13.6 nA, the largest at fs_hot. This is inside the 20 nA limit but above the 10 nA target. Buffer pfets of 2 um would bring it to about 6 nA, but cost 10 fJ to 15 fJ per decision at the cold corners.
 
 ## Summary
 
 | Figure | Target | First cut, schematic | Met |
 |---|---|---|---|
-| offset sigma | 1.4 mV | 1.44 mV | no |
-| decision time | 150 ns | 70 ns | yes |
-| energy | 160 fJ | 235 fJ | no, and over the 200 fJ limit at ff_hot and fs_hot |
-| powered-down current | 10 nA | 11.9 nA | no, inside the limit |
+| offset sigma | 1.4 mV | 1.38 mV | yes |
+| decision time | 150 ns | 78 ns | yes |
+| energy | 160 fJ | 239 fJ | no, and over the 200 fJ limit at ff_hot and fs_hot |
+| powered-down current | 10 nA | 13.6 nA | no, inside the limit |
 | leakage on a node | 16.7 nA | 11.9 nA | yes |
