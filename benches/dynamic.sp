@@ -11,8 +11,10 @@ vclk clk 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 ven en 0 pwl(0 {vdd} {tedge} 0 {tclk} 0 {tclk+tedge} {vdd} {9*tclk} {vdd} {9*tclk+tedge} 0
 + {10*tclk} 0 {10*tclk+tedge} {vdd} {18*tclk} {vdd} {18*tclk+tedge} 0)
 
-* bias reference from vdd, switched by en and valid tbias_valid after en rises
-vmeter vdd ref 0
+* Bias reference, switched by en and valid tbias_valid after en rises. It has
+* a supply of its own, so that its charge is not also in i(vdd).
+vref refsupply 0 {vdd}
+vmeter refsupply ref 0
 iref ref ibias pwl(0 {ibias_nom*ibias_scale} {tedge} 0 {tclk+tbias_valid} 0 {tclk+tbias_valid+tedge} {ibias_nom*ibias_scale}
 + {9*tclk} {ibias_nom*ibias_scale} {9*tclk+tedge} 0
 + {10*tclk+tbias_valid} 0 {10*tclk+tbias_valid+tedge} {ibias_nom*ibias_scale}

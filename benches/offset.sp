@@ -11,8 +11,10 @@ iref vdd ibias {ibias_nom}
 bclamp ibias vdd i = 1e-15*(exp(min(v(ibias)-v(vdd), 0.9)/0.0259) - 1)
 
 * The input moves by half the last step after each decision, 20 ns before clk
-* falls, down when outp won and up when outn won. Period 1 is a warm-up whose
-* decision is not used, and the eighth step is first_step/128 = 0.05 mV.
+* falls. It moves down only after a clean outp decision (outp above and outn
+* below half supply) and up otherwise, so a latch that does not decide ends at
+* the top of the range instead of at a plausible offset. Period 1 is a warm-up
+* whose decision is not used, and the eighth step is first_step/128 = 0.05 mV.
 vstep step 0 pwl(0 0
 + {2*tclk-30n} 0 {2*tclk-29n} {first_step} {2*tclk-20n} {first_step} {2*tclk-19n} 0
 + {3*tclk-30n} 0 {3*tclk-29n} {first_step/2} {3*tclk-20n} {first_step/2} {3*tclk-19n} 0
@@ -22,7 +24,7 @@ vstep step 0 pwl(0 0
 + {7*tclk-30n} 0 {7*tclk-29n} {first_step/32} {7*tclk-20n} {first_step/32} {7*tclk-19n} 0
 + {8*tclk-30n} 0 {8*tclk-29n} {first_step/64} {8*tclk-20n} {first_step/64} {8*tclk-19n} 0
 + {9*tclk-30n} 0 {9*tclk-29n} {first_step/128} {9*tclk-20n} {first_step/128} {9*tclk-19n} 0)
-bsearch 0 vid i = v(step)*1n/10n*(v(outp) > v(outn) ? -1 : 1)
+bsearch 0 vid i = v(step)*1n/10n*((v(outp) > v(vdd)/2 && v(outn) < v(vdd)/2) ? -1 : 1)
 csearch vid 0 1n
 rsearch vid 0 1e15
 einp inp 0 vol = {vcm} + v(vid)/2

@@ -7,8 +7,10 @@ ven en 0 0
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
 
-* bias reference from vdd, switched off by en, with its output diode to vdd
-vmeter vdd ref 0
+* Bias reference, switched off by en, with its output diode to vdd. It has a
+* supply of its own, so that its current is not also in i(vdd).
+vref refsupply 0 {vdd}
+vmeter refsupply ref 0
 bref ref ibias i = v(en) > v(vdd)/2 ? ibias_nom : 0
 bclamp ibias vdd i = 1e-15*(exp(min(v(ibias)-v(vdd), 0.9)/0.0259) - 1)
 

@@ -91,7 +91,7 @@ Cases of the second review
    * - 3
      - Averaging the energy over the eight compare periods counts eight decisions but only seven recharges, so a cell over the limit can pass.
      - fixed
-     - The dynamic bench integrates over a whole nine-period conversion after a warm-up conversion and divides by the eight decisions. On the same schematic waveforms the compare periods alone read 160 fJ instead of 172 fJ at tt and 213 fJ instead of 228 fJ at ff_hot, 7 % low (``doc/first_cut/energy_window.tcl`` on the runs of ``signoff sim ... dynamic --schematic``).
+     - The dynamic bench integrates over a whole nine-period conversion after a warm-up conversion and divides by the eight decisions. On the same schematic waveforms the compare periods alone read 151 fJ instead of 163 fJ at tt and 204 fJ instead of 219 fJ at ff_hot, 7 % low (``doc/first_cut/energy_window.tcl`` on the runs of ``signoff sim ... dynamic --schematic``).
      - Energy at every corner (sign-off run). The energy cases in ``tests/dynamic_figures.test``.
    * - 4
      - If the bias generator needs time to restart when ``en`` rises, the diode drains the held gate meanwhile and the first decision slows down, while benches with an instantly switched reference pass.

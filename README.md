@@ -28,6 +28,8 @@ The sign-off is done by `signoff`, a tool that must be installed on the machine 
 
 kowcompsizer and its tests are written in Tcl and run in plain tclsh. The sign-off runs the testbenches in ngspice and LVS in Netgen, and the layout is drawn in Magic. CI installs Tcl, tcllib, make, patch and python3 with apt-get. The EDA tools, the PDK (under `$PDK_ROOT`) and `signoff` come with the machine, and CI only checks that they are there.
 
+The first cut of the design is explained in `doc/first_cut.md`. `make first-cut` runs the small decks in `doc/first_cut/` that check its hand calculation. The project's own table of design-review findings is `doc/design_review.rst`, and `doc/ci_budget.md` records what a CI run costs.
+
 ## Views
 
 `kowcompsizer views` reads a sizing record, checks it, and writes three files into `build/views/<cell>/`:

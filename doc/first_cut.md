@@ -81,7 +81,7 @@ Per decision at tt the switched charges are:
 | bias branch, 5 nA x 1.2 V x 1.25 us | 8 |
 | total, without crossover currents | 129 |
 
-The dynamic bench (schematic) gave 159 fJ and 172 fJ at tt for 0.8 and 1.2 of the bias, and 144 fJ to 239 fJ over the nine corners. The difference to the hand estimate is mostly crossover current in the output inverters, whose input falls slowly because the tail current is limited, and leakage at 85 C. The first cut misses the 160 fJ design target at most corners, and the 200 fJ limit at ff_hot (229 fJ) and fs_hot (239 fJ).
+The dynamic bench (schematic) gave 153 fJ and 163 fJ at tt for 0.8 and 1.2 of the bias, and 139 fJ to 229 fJ over the nine corners. The difference to the hand estimate is mostly crossover current in the output inverters, whose input falls slowly because the tail current is limited, and leakage at 85 C. The first cut misses the 160 fJ design target at most corners, and the 200 fJ limit at ff_hot (223 fJ) and fs_hot (229 fJ).
 
 Before settling we ran exploratory schematic variants, which are not kept in the repository: a shorter and wider pair of the same area, a 24 um2 pair, a longer or a three-stage output buffer, a static latch behind the buffers, half or twice the tail current, and the present circuit with lumped wiring capacitance taken from the first extraction. None of them brought ff_hot and fs_hot under 200 fJ. With the extracted wiring added, the energy rose by 50 fJ to 100 fJ at every corner, so the layout has to keep the switched nodes short.
 
@@ -99,6 +99,6 @@ With `en` and `clk` low the latch nodes rest at vdd. The two output inverters an
 |---|---|---|---|
 | offset sigma | 1.4 mV | 1.38 mV | yes |
 | decision time | 150 ns | 78 ns | yes |
-| energy | 160 fJ | 239 fJ | no, and over the 200 fJ limit at ff_hot and fs_hot |
+| energy | 160 fJ | 229 fJ | no, and over the 200 fJ limit at ff_hot and fs_hot |
 | powered-down current | 10 nA | 13.6 nA | no, inside the limit |
 | leakage on a node | 16.7 nA | 11.9 nA | yes |
