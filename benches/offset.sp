@@ -34,7 +34,9 @@ xdut vdd 0 clk en ibias inp inn outp outn comparator_800k
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-.tran 2n {9*tclk}
+* A 5 ns step limit gave the same decisions as 2 ns on the extracted cell (tt,
+* five samples) at half the CPU time.
+.tran 5n {9*tclk}
 .control
 run
 let last = length(v(vid)) - 1

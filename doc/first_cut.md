@@ -93,12 +93,31 @@ An off lvt pfet of 0.42/1 um with 1.26 V across it leaks 1.89 nA at ff_hot and 5
 
 With `en` and `clk` low the latch nodes rest at vdd. The two output inverters and the `rst` driver each have an off pfet with the whole supply across it. The powerdown bench (schematic) gave 0.02 nA to 13.6 nA, the largest at fs_hot. This is inside the 20 nA limit but above the 10 nA target. Buffer pfets of 2 um would bring it to about 6 nA, but cost 10 fJ to 15 fJ per decision at the cold corners.
 
+## After layout
+
+`layout/comparator.tcl` draws the cell in 33.45 um x 32.49 um (1087 um2). The two halves are electrical mirror images: the pair array is symmetric under a half turn about its centre, the rest about the vertical axis, and the latch nodes cross once on the axis with a dummy crossing of the other layer order beside it. The first layout of the earlier circuit was not symmetric, and its extraction showed an offset of -1.2 mV without mismatch, which turned every -1 mV decision of the dynamic bench into a wrong one. With mismatch off, the present layout gives +0.047 mV at all nine corners (`signoff sim signoff/comparator_800k.toml offset --samples 0`), which is inside the last 0.05 mV step of the search.
+
+Extraction adds 103 fF of wiring. The switched nodes carry 5.9 fF (`dip`, `din`), 5.1 fF (`lp`, `ln`), 4.4 fF (`tail`), 6.9 fF (`rst`) and 2.8 fF (`outp`, `outn`). The sign-off run at commit 79c1387 gave, on the extracted netlist at every corner:
+
+| Row | Target | Limit | After extraction | Met |
+|---|---|---|---|---|
+| offset sigma (40 samples, tt) | 1.4 mV | 2.0 mV | 1.22 mV | yes |
+| total offset (mean and 3 sigma) | | 6.0 mV | -3.73 mV to 3.58 mV, mean -0.08 mV | yes |
+| decision time | 150 ns | 300 ns | 62 ns to 101 ns (sf_cold, 0.8 of the bias) | yes |
+| energy per decision | 160 fJ | 200 fJ | 180 fJ to 283 fJ (ff_hot, 0.8 of the bias) | no |
+| powered-down current | 10 nA | 20 nA | 13.6 nA (fs_hot) | limit only |
+| area | 1200 um2 | 1500 um2 | 1087 um2 | yes |
+| `ibias` pin with `en` low | | 0 V to 1.14 V | 5 uV to 0.8 mV | yes |
+
+The energy is over 200 fJ at 10 of the 18 corner and bias points: at every 1.26 V corner, at sf_hot, and at tt and ss_hot with 1.2 of the bias. The wiring added about 45 fJ at tt and 50 fJ to 60 fJ at the hot corners over the schematic. The row stays open in `signoff/pending` until the sizer trades pair area, tail current and buffer sizes against it.
+
 ## Summary
 
-| Figure | Target | First cut, schematic | Met |
-|---|---|---|---|
-| offset sigma | 1.4 mV | 1.38 mV | yes |
-| decision time | 150 ns | 78 ns | yes |
-| energy | 160 fJ | 229 fJ | no, and over the 200 fJ limit at ff_hot and fs_hot |
-| powered-down current | 10 nA | 13.6 nA | no, inside the limit |
-| leakage on a node | 16.7 nA | 11.9 nA | yes |
+| Figure | Target | Schematic | Extracted | Met |
+|---|---|---|---|---|
+| offset sigma | 1.4 mV | 1.38 mV | 1.22 mV | yes |
+| decision time | 150 ns | 78 ns | 101 ns | yes |
+| energy | 160 fJ | 229 fJ | 283 fJ | no, and over the 200 fJ limit at 10 of 18 points |
+| powered-down current | 10 nA | 13.6 nA | 13.6 nA | no, inside the limit |
+| leakage on a node | 16.7 nA | 11.9 nA | | yes |
+| area | 1200 um2 | | 1087 um2 | yes |
