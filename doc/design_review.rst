@@ -81,7 +81,7 @@ Cases of the second review
    * - 1
      - After the tail is cut, the low latch node floats, and leakage could lift it until the NOR turns the tail on again, so the output would not stay at the rail until it is read.
      - already handled
-     - The low latch node is not alone on a few femtofarads. The on latch nfet and the input pair tie it to the tail node, which carries the gate-source capacitance of both pair halves (about 140 fF), so 12 nA of leakage at fs_hot moves it by tens of millivolts in 525 ns. The dynamic bench now fails ``tdec_ns`` unless both outputs stay at the rails until ``clk`` falls.
+     - The low latch node is not alone on a few femtofarads. The on latch nfet and the input pair tie it to the tail node, which carries the gate-source capacitance of both pair halves (about 140 fF), so 12 nA of leakage at fs_hot moves it by about 12 nA x 525 ns / 150 fF = 42 mV before ``clk`` falls (a hand estimate). In the sign-off run every decision at every corner, ff_hot and fs_hot included, stayed at the rails until ``clk`` fell. The dynamic bench now fails ``tdec_ns`` unless both outputs stay at the rails until ``clk`` falls.
      - Dynamic bench at every corner (sign-off run). The hold cases in ``tests/dynamic_figures.test``.
    * - 2
      - The first conversion after power-up or a long idle starts from a discharged mirror gate and loses its first decisions.
