@@ -1,7 +1,6 @@
 * offset: successive-approximation search of the input offset in one transient
 .include design/comparator_800k/bench.param
 .param tedge=2n
-.param tstep_on=10n
 .param first_step=6.4m
 
 vdd vdd 0 {vdd}
@@ -24,6 +23,8 @@ vstep step 0 pwl(0 0
 + {7*tclk-30n} 0 {7*tclk-29n} {first_step/32} {7*tclk-20n} {first_step/32} {7*tclk-19n} 0
 + {8*tclk-30n} 0 {8*tclk-29n} {first_step/64} {8*tclk-20n} {first_step/64} {8*tclk-19n} 0
 + {9*tclk-30n} 0 {9*tclk-29n} {first_step/128} {9*tclk-20n} {first_step/128} {9*tclk-19n} 0)
+* Each step pulse holds its height for an effective 10 ns, so 1 nF / 10 ns
+* turns it into a change of the same size on vid.
 bsearch 0 vid i = v(step)*1n/10n*((v(outp) > v(vdd)/2 && v(outn) < v(vdd)/2) ? -1 : 1)
 csearch vid 0 1n
 rsearch vid 0 1e15

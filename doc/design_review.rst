@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the faults found in the plan before design started, and of the cases from the second review of the plan. Each row gives the failing case, how severe it is, what was done about it, and the run or test that covers it. A row whose test belongs to a later issue says so. "Sign-off run" means ``signoff run signoff/comparator_800k.toml`` on the extracted layout, as CI runs it.
+This is the project's own table of the faults that the design review of the architecture found before design started, and of the cases from the second review of the architecture. Each row gives the failing case, how severe it is, what was done about it, and the run or test that covers it. A row whose test belongs to a later issue says so. "Sign-off run" means ``signoff run signoff/comparator_800k.toml`` on the extracted layout, as CI runs it.
 
 Findings of the first review
 ----------------------------
@@ -18,7 +18,7 @@ Findings of the first review
    * - 1
      - The lookup grid stopped short of the bias points of the latch nfets (VSB up to 0.74 V), the off devices of the power-down path (negative VGS), the clock switch (millivolts of VDS) and the 1.26 V corners, so every such lookup was an error.
      - high
-     - The grid in the plan reaches nfet VSB 1.0 V, VGS -0.3 V, VDS from 0 V with points below 50 mV, and ends on 1.26 V.
+     - The grid of the architecture, section Lookup tables, reaches nfet VSB 1.0 V, VGS -0.3 V, VDS from 0 V with points below 50 mV, and ends on 1.26 V.
      - Later issue (lookup tables): lookup tests at VSB 0.7 V, VGS -0.1 V and VDS 1.26 V against a direct ``.op``.
    * - 2
      - With the mirror gate grounded in power-down, the first decisions after ``en`` rose were lost, and an ideal reference that stayed on pushed the cut ``ibias`` pin far outside the rails.
