@@ -253,6 +253,16 @@ proc dynamic::driven_charge {source current vdd low high} {
     return $charge
 }
 
+# Energy from the supply, the reference and the driven edges of clk and en
+proc dynamic::window_energy {vdd low high} {
+    variable wave
+    set supply [lmap v $wave(vdd) i $wave(supply) {expr {-$v * $i}}]
+    set reference [lmap v $wave(vdd) i $wave(meter) {expr {$v * $i}}]
+    expr {[integral $supply $low $high] + [integral $reference $low $high]
+        + $vdd * [driven_charge clk clock $vdd $low $high]
+        + $vdd * [driven_charge en enable $vdd $low $high]}
+}
+
 # One decision
 
 proc dynamic::judge {t0 t1 winner loser vdd} {
@@ -348,12 +358,7 @@ proc dynamic::figures {path} {
         problem "no decision in the window"
     }
 
-    # Energy over the window
-    set supply [lmap v $wave(vdd) i $wave(supply) {expr {-$v * $i}}]
-    set reference [lmap v $wave(vdd) i $wave(meter) {expr {$v * $i}}]
-    set energy [expr {[integral $supply $ta $tb] + [integral $reference $ta $tb]
-        + $vdd * [driven_charge clk clock $vdd $ta $tb]
-        + $vdd * [driven_charge en enable $vdd $ta $tb]}]
+    set energy [window_energy $vdd $ta $tb]
 
     # Decision table
     set table [format "%-8s  %-12s  %-6s  %-10s  %s\n" decision t0_ns winner tdec_ns result]

@@ -37,6 +37,6 @@ Each figure is the CPU time of one ngspice process on the extracted cell, measur
 | offset, one sample with the earlier 2 ns step limit | 15.7 s | |
 | powerdown, operating point | 0.4 s | |
 
-The offset search avoids `reset` and runs inside one transient, so a sample is a single process. Both transient benches miss the figures of the architecture's budget (section Sign-off and CI). The extracted netlist has 408 resistors, and Magic gives the body of every device its own node, joined to the others through the well and substrate resistance. With the nodes of vss, vdd, ibias and the two tail nets merged, an offset sample took 6.2 s, so most of the cost lies in that network. The sign-off's extraction is not ours to change, so the budget and the layout have to live with it. The misses are listed in `signoff/pending` as `kowcompsizer:ci-budget`.
+The offset search avoids `reset` and runs inside one transient, so a sample is a single process. Both transient benches miss the figures of the architecture's budget (section Sign-off and CI). The extracted netlist has 408 resistors, and Magic gives the body of every device its own node, joined to the others through the well and substrate resistance. In a scratch run, not kept in the repository, with the nodes of vss, vdd, ibias and the two tail nets merged by hand in the extracted netlist, an offset sample took 6.2 s, so most of the cost lies in that network. The sign-off's extraction is not ours to change, so the budget and the layout have to live with it. The misses are listed in `signoff/pending` as `kowcompsizer:ci-budget`.
 
 Today the run takes 18 min on two cores against the 60 min limit. The architecture's budget adds about 18 min of CPU for the S-curve, kickback and adc benches, but at three times its cost per transient they would need about 50 min, so those benches will need shorter decks.

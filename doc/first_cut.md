@@ -83,7 +83,7 @@ Per decision at tt the switched charges are:
 
 The dynamic bench (schematic) gave 153 fJ and 163 fJ at tt for 0.8 and 1.2 of the bias, and 139 fJ to 229 fJ over the nine corners. The difference to the hand estimate is mostly crossover current in the output inverters, whose input falls slowly because the tail current is limited, and leakage at 85 C. The first cut misses the 160 fJ design target at most corners, and the 200 fJ limit at ff_hot (223 fJ) and fs_hot (229 fJ).
 
-Before settling we ran exploratory schematic variants, which are not kept in the repository: a shorter and wider pair of the same area, a 24 um2 pair, a longer or a three-stage output buffer, a static latch behind the buffers, half or twice the tail current, and the present circuit with lumped wiring capacitance taken from the first extraction. None of them brought ff_hot and fs_hot under 200 fJ. With the extracted wiring added, the energy rose by 50 fJ to 100 fJ at every corner, so the layout has to keep the switched nodes short.
+Before settling we ran exploratory schematic variants, which are not kept in the repository: a shorter and wider pair of the same area, a 24 um2 pair, a longer or a three-stage output buffer, a static latch behind the buffers, half or twice the tail current, and the present circuit with lumped wiring capacitance taken from the first extraction. None of them brought ff_hot and fs_hot under 200 fJ. The lumped wiring made every corner worse, so the layout has to keep the switched nodes short (see After layout for the extracted figures).
 
 ### Leakage on the latch nodes
 
