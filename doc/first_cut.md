@@ -97,7 +97,7 @@ With `en` and `clk` low the latch nodes rest at vdd. The two output inverters an
 
 `layout/comparator.tcl` draws the cell in 33.45 um x 32.49 um (1087 um2). The two halves are electrical mirror images: the pair array is symmetric under a half turn about its centre, the rest about the vertical axis, and the latch nodes cross once on the axis with a dummy crossing of the other layer order beside it. The first layout of the earlier circuit was not symmetric, and its extraction showed an offset of -1.2 mV without mismatch, which turned every -1 mV decision of the dynamic bench into a wrong one. With mismatch off, the present layout gives +0.047 mV at all nine corners (`signoff sim signoff/comparator_800k.toml offset --samples 0`), which is inside the last 0.05 mV step of the search.
 
-Extraction adds 103 fF of wiring. The switched nodes carry 5.9 fF (`dip`, `din`), 5.1 fF (`lp`, `ln`), 4.4 fF (`tail`), 6.9 fF (`rst`) and 2.8 fF (`outp`, `outn`). The sign-off run at commit 79c1387 gave, on the extracted netlist at every corner:
+In the sign-off run at commit 79c1387, extraction added 103 fF of wiring. Summed from the capacitors of its extracted netlist, the switched nodes carry 5.9 fF (`dip`, `din`), 5.1 fF (`lp`, `ln`), 4.4 fF (`tail`), 6.9 fF (`rst`) and 2.8 fF (`outp`, `outn`). The same run gave, on the extracted netlist at every corner:
 
 | Row | Target | Limit | After extraction | Met |
 |---|---|---|---|---|
