@@ -1,4 +1,4 @@
-# Views, layout and sign-off of comparator_800k
+# Lookup tables, views, layout and sign-off of comparator_800k
 
 PDK_ROOT ?= /opt/pdk
 TCLSH ?= tclsh
@@ -6,12 +6,22 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS = build/gds/comparator_800k.gds
 LEF = build/views/comparator_800k/comparator_800k.lef
 
-.PHONY: all views layout signoff test first-cut clean
+.PHONY: all lut views figures plot layout signoff test first-cut clean
 
-all: views layout signoff
+all: lut figures plot views layout signoff
+
+# Tables are rebuilt only where their header no longer matches the kit
+lut:
+	$(TCLSH) bin/kowcompsizer lut
 
 views:
 	$(TCLSH) bin/kowcompsizer views
+
+figures:
+	$(TCLSH) bin/kowcompsizer figures
+
+plot:
+	$(TCLSH) bin/kowcompsizer plot
 
 # Magic exits 0 even when its script is missing or stops on an error, so the
 # old outputs are removed first and the new ones must exist afterwards.

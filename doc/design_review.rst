@@ -19,7 +19,7 @@ Findings of the first review
      - The lookup grid stopped short of the bias points of the latch nfets (VSB up to 0.74 V), the off devices of the power-down path (negative VGS), the clock switch (millivolts of VDS) and the 1.26 V corners, so every such lookup was an error.
      - high
      - The grid of the architecture, section Lookup tables, reaches nfet VSB 1.0 V, VGS -0.3 V, VDS from 0 V with points below 50 mV, and ends on 1.26 V.
-     - Later issue (lookup tables): lookup tests at VSB 0.7 V, VGS -0.1 V and VDS 1.26 V against a direct ``.op``.
+     - ``tests/lut.test``, cases ``lut.finding-1-tt`` and ``lut.finding-1-ff_hot``: lookups at VSB 0.7 V, VGS -0.1 V and VDS 1.26 V agree with a direct ``.op`` within 2 % for id and gm (``doc/lookup_tables.md``). A sizing run that completes at all 11 table corners comes with the sizer.
    * - 2
      - With the mirror gate grounded in power-down, the first decisions after ``en`` rose were lost, and an ideal reference that stayed on pushed the cut ``ibias`` pin far outside the rails.
      - high

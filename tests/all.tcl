@@ -60,6 +60,22 @@ if {[catch {read_pending $runner::pending_file} result]} {
     set runner::misses $result
 }
 
+# Tables, figures and plots come first, because the lookup tests read the tables
+if {$runner::flow} {
+    puts "---- flow, tables (output in build/test/)"
+    foreach {name command} {
+        flow-make-lut     {make lut}
+        flow-make-figures {make figures}
+        flow-make-plot    {make plot}
+    } {
+        lassign [command_case $command build/test/$name.out] outcome lines
+        if {$outcome eq "pass"} {
+            set lines [lrange [split [string trim [read_text build/test/$name.out]] \n] end end]
+        }
+        runner::report $name $outcome $lines
+    }
+}
+
 # Unit tests
 package require tcltest
 tcltest::configure -verbose e

@@ -66,3 +66,10 @@ proc command_case {command log {keep 15}} {
     }
     return [list fail [lrange $lines end-[expr {$keep - 1}] end]]
 }
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}

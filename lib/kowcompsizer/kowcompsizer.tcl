@@ -5,11 +5,19 @@ package require huddle::json
 namespace eval kowcompsizer {
     variable home [file dirname [file normalize [info script]]]
     variable usage "usage: kowcompsizer views \[--record FILE\] \[--out FOLDER\]"
+    append usage "\n       kowcompsizer figures \[SPEC\]"
+    append usage "\n       kowcompsizer lut \[--jobs N\] \[--kit NAME\] \[--out FOLDER\]"
+    append usage "\n       kowcompsizer plot \[--corner NAME\] \[--vds V\] \[--vsb V\] \[--w UM\]\
+        \[--tables FOLDER\] \[--out FOLDER\]"
 }
 
 source [file join $kowcompsizer::home topology.tcl]
 source [file join $kowcompsizer::home record.tcl]
 source [file join $kowcompsizer::home views.tcl]
+source [file join $kowcompsizer::home spec.tcl]
+source [file join $kowcompsizer::home figures.tcl]
+source [file join $kowcompsizer::home lut.tcl]
+source [file join $kowcompsizer::home plot.tcl]
 
 # Command line, returning the exit status
 proc kowcompsizer::main {arguments} {
@@ -19,6 +27,15 @@ proc kowcompsizer::main {arguments} {
         switch -- $command {
             views {
                 return [views_command $arguments]
+            }
+            figures {
+                return [figures::command $arguments]
+            }
+            lut {
+                return [lut::build [options $arguments {--jobs "" --kit sky130A --out build/lut}]]
+            }
+            plot {
+                return [plot::command $arguments]
             }
             help - -h - --help {
                 puts $usage

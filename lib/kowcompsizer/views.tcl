@@ -21,8 +21,28 @@ proc kowcompsizer::views::number {value} {
     format %.6g $value
 }
 
-proc kowcompsizer::views::netlist {record source} {
+# Instance parameters of a device with nf fingers of one width, with nf + 1
+# diffusion strips and the odd one on the source side
+proc kowcompsizer::views::device_parameters {finger fingers length} {
     variable diffusion
+    set drains [expr {($fingers + 1) / 2}]
+    set sources [expr {($fingers + 2) / 2}]
+    set area_d [expr {$drains * $finger * $diffusion}]
+    set area_s [expr {$sources * $finger * $diffusion}]
+    set perimeter_d [expr {2 * $drains * ($finger + $diffusion)}]
+    set perimeter_s [expr {2 * $sources * ($finger + $diffusion)}]
+    set squares [expr {$diffusion / ($finger * $fingers)}]
+    return [list \
+        w=[number [expr {$finger * $fingers}]] \
+        l=[number $length] \
+        nf=$fingers \
+        ad=[number $area_d] as=[number $area_s] \
+        pd=[number $perimeter_d] ps=[number $perimeter_s] \
+        nrd=[number $squares] nrs=[number $squares] \
+        sa=0 sb=0 sd=0 mult=1]
+}
+
+proc kowcompsizer::views::netlist {record source} {
     set cell [dict get $record cell]
     set ports $kowcompsizer::topology::ports
     set models $kowcompsizer::topology::models
@@ -31,26 +51,7 @@ proc kowcompsizer::views::netlist {record source} {
     lappend lines ".subckt $cell $ports"
     foreach {name group type drain gate source_net body} $kowcompsizer::topology::instances {
         set sizes [dict get $record devices $group]
-        set finger [dict get $sizes w]
-        set fingers [dict get $sizes nf]
-
-        # nf + 1 diffusion strips, the odd one on the source side
-        set drains [expr {($fingers + 1) / 2}]
-        set sources [expr {($fingers + 2) / 2}]
-        set area_d [expr {$drains * $finger * $diffusion}]
-        set area_s [expr {$sources * $finger * $diffusion}]
-        set perimeter_d [expr {2 * $drains * ($finger + $diffusion)}]
-        set perimeter_s [expr {2 * $sources * ($finger + $diffusion)}]
-        set squares [expr {$diffusion / ($finger * $fingers)}]
-
-        set parameters [list \
-            w=[number [expr {$finger * $fingers}]] \
-            l=[number [dict get $sizes l]] \
-            nf=$fingers \
-            ad=[number $area_d] as=[number $area_s] \
-            pd=[number $perimeter_d] ps=[number $perimeter_s] \
-            nrd=[number $squares] nrs=[number $squares] \
-            sa=0 sb=0 sd=0 mult=1]
+        set parameters [device_parameters [dict get $sizes w] [dict get $sizes nf] [dict get $sizes l]]
         lappend lines [join [list $name $drain $gate $source_net $body \
             [dict get $models $type] {*}$parameters]]
     }

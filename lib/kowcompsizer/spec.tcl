@@ -1,0 +1,259 @@
+# Spec dict and sign-off limits: reading and checks
+
+namespace eval kowcompsizer::spec {
+    # Kind of every key: name, path, number, positive, bits or paper
+    variable keys {
+        cell           name
+        limits         path
+        vdd            positive
+        clock_hz       positive
+        vcm            number
+        load_f         positive
+        full_scale_vpp positive
+        bits           bits
+        paper          paper
+    }
+    variable paper_keys {
+        tracking_clock_hz positive
+        spike_rate_sps    positive
+        tracking_rate_sps positive
+    }
+    variable most_bits 16
+
+    # Columns every row of the limits file must have
+    variable limit_columns {name}
+    variable corner_columns {name process vdd temp}
+
+    # The TOML is parsed by tomllib in python3 and handed over as JSON.
+    # Python's messages go to stderr, and only their last line is reported.
+    variable limits_script {
+import json
+import sys
+
+try:
+    import tomllib
+except ImportError:
+    sys.exit("python3 has no tomllib, 3.11 or later is needed")
+
+try:
+    with open(sys.argv[1], "rb") as file:
+        limits = tomllib.load(file)
+except OSError as error:
+    sys.exit(error.strerror)
+except tomllib.TOMLDecodeError as error:
+    sys.exit(f"not valid TOML ({error})")
+
+json.dump(limits, sys.stdout, default=str, allow_nan=False)
+}
+}
+
+proc kowcompsizer::spec::fail {path problems} {
+    set lines {}
+    foreach problem $problems {
+        lappend lines "$path: $problem"
+    }
+    return -code error -errorcode {KOWCOMPSIZER SPEC} [join $lines \n]
+}
+
+# Read and check a spec file, returning it as a dict
+proc kowcompsizer::spec::read {path} {
+    if {![file isfile $path]} {
+        fail $path [list "no such spec file"]
+    }
+    set channel [open $path r]
+    try {
+        fconfigure $channel -encoding utf-8
+        set text [::read $channel]
+    } finally {
+        close $channel
+    }
+
+    # Comment lines
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            lappend lines $line
+        }
+    }
+    set text [join $lines \n]
+
+    set problem [dict_problem "the file" $text]
+    if {$problem ne ""} {
+        fail $path [list $problem]
+    }
+    set spec [dict create {*}$text]
+
+    set problems [check $spec]
+    if {[llength $problems]} {
+        fail $path $problems
+    }
+    return $spec
+}
+
+# Why a text is not a dict, or "" if it is one
+proc kowcompsizer::spec::dict_problem {label text} {
+    if {![string is list $text]} {
+        return "$label is not a Tcl dict (unbalanced braces or quotes)"
+    }
+    if {[llength $text] % 2} {
+        return "$label is not a Tcl dict (odd number of words, [llength $text])"
+    }
+    set seen {}
+    foreach {key value} $text {
+        if {$key in $seen} {
+            return "$label gives key $key twice"
+        }
+        lappend seen $key
+    }
+    return ""
+}
+
+# Every problem of a spec, one sentence each, naming the key
+proc kowcompsizer::spec::check {spec} {
+    variable keys
+    variable paper_keys
+
+    set problems [key_problems "" $spec $keys]
+    dict for {key kind} $keys {
+        if {![dict exists $spec $key]} {
+            continue
+        }
+        set value [dict get $spec $key]
+        switch -- $kind {
+            name {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                    lappend problems "cell \"$value\" is not a usable cell name"
+                }
+            }
+            path {
+                if {[string trim $value] eq ""} {
+                    lappend problems "limits is empty"
+                }
+            }
+            paper {
+                set problem [dict_problem paper $value]
+                if {$problem ne ""} {
+                    lappend problems $problem
+                    continue
+                }
+                lappend problems {*}[key_problems paper. $value $paper_keys]
+                dict for {name paper_kind} $paper_keys {
+                    if {[dict exists $value $name]} {
+                        lappend problems {*}[value_problems paper.$name \
+                            [dict get $value $name] $paper_kind]
+                    }
+                }
+            }
+            default {
+                lappend problems {*}[value_problems $key $value $kind]
+            }
+        }
+    }
+
+    # Common mode within the supply
+    if {[dict exists $spec vdd] && [dict exists $spec vcm]} {
+        set vdd [dict get $spec vdd]
+        set vcm [dict get $spec vcm]
+        if {[is_number $vdd] && [is_number $vcm] && ($vcm < 0 || $vcm > $vdd)} {
+            lappend problems "vcm is $vcm, must be between 0 and vdd ($vdd)"
+        }
+    }
+    return $problems
+}
+
+# Missing and unknown keys of one dict
+proc kowcompsizer::spec::key_problems {prefix values keys} {
+    set problems {}
+    foreach key [dict keys $keys] {
+        if {![dict exists $values $key]} {
+            lappend problems "no key $prefix$key"
+        }
+    }
+    foreach key [dict keys $values] {
+        if {![dict exists $keys $key]} {
+            lappend problems "unknown key $prefix$key"
+        }
+    }
+    return $problems
+}
+
+proc kowcompsizer::spec::value_problems {key value kind} {
+    variable most_bits
+    if {![string is double -strict $value] || $value ne [string trim $value]} {
+        return [list "$key \"$value\" is not a number"]
+    }
+    if {![is_number $value]} {
+        return [list "$key \"$value\" is not a finite number"]
+    }
+    switch -- $kind {
+        positive {
+            if {$value <= 0} {
+                return [list "$key is $value, must be above 0"]
+            }
+        }
+        bits {
+            if {![string is entier -strict $value] || $value < 1 || $value > $most_bits} {
+                return [list "$key is $value, must be an integer from 1 to $most_bits"]
+            }
+        }
+    }
+    return {}
+}
+
+# Finite double, because Tcl also reads NaN, Inf and 1e999 as doubles
+proc kowcompsizer::spec::is_number {value} {
+    if {![string is double -strict $value] || $value ne [string trim $value]} {
+        return 0
+    }
+    if {[catch {expr {abs(double($value))}} magnitude]} {
+        return 0
+    }
+    expr {$magnitude < Inf}
+}
+
+# Read a limits TOML file through python3, returning it as a dict
+proc kowcompsizer::spec::limits {path} {
+    variable limits_script
+    variable limit_columns
+    variable corner_columns
+
+    if {![file isfile $path]} {
+        fail $path [list "no such limits file"]
+    }
+    if {[catch {exec python3 -c $limits_script $path} output]} {
+        set lines [split [string trim $output] \n]
+        fail $path [list "python3 could not read the limits: [lindex $lines end]"]
+    }
+    if {[catch {json::json2dict $output} limits]} {
+        fail $path [list "python3 gave no readable JSON for the limits ($limits)"]
+    }
+
+    # Rows of the sign-off
+    set problems {}
+    foreach {table columns} [list spec $limit_columns corner $corner_columns] {
+        if {![dict exists $limits $table] || ![llength [dict get $limits $table]]} {
+            lappend problems "no \[\[$table\]\] rows"
+            continue
+        }
+        set number 0
+        foreach row [dict get $limits $table] {
+            incr number
+            if {[dict_problem row $row] ne ""} {
+                lappend problems "\[\[$table\]\] row $number is not a table"
+                continue
+            }
+            foreach column $columns {
+                if {![dict exists $row $column]} {
+                    lappend problems "\[\[$table\]\] row $number has no $column"
+                }
+            }
+            if {$table eq "spec" && ![dict exists $row min] && ![dict exists $row max]} {
+                lappend problems "\[\[spec\]\] row $number has neither min nor max"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        fail $path $problems
+    }
+    return $limits
+}

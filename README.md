@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` runs the main job. It writes the views of the committed record, runs the layout script in Magic and runs the sign-off. `make test` runs our own tests and then the same three steps as test cases. It must pass before a change goes in, and it is what CI runs (`.ci/run`).
+`make` runs the main job. It builds the lookup tables, prints the figures of the spec, plots the tables at tt, writes the views of the committed record, runs the layout script in Magic and runs the sign-off. `make test` builds the tables, prints the figures and plots the tables as its first three cases, runs our own tests, and then writes the views, draws the layout and runs the sign-off as three more cases. It must pass before a change goes in, and it is what CI runs (`.ci/run`).
 
 The sign-off is done by `signoff`, a tool that must be installed on the machine (it is not part of this repository). Only a run whose last line reads `SIGNOFF PASS` is signed off. Open items that are still allowed to fail are listed in `signoff/pending`, one row each, as a key followed by the reason.
 
@@ -23,12 +23,21 @@ The sign-off is done by `signoff`, a tool that must be installed on the machine 
 | ngspice | 45 |
 | Magic | 8.3 |
 | Netgen | as installed |
-| python3 | 3.11 or later |
+| python3 | 3.11 or later (for `tomllib`) |
+| gnuplot | as packaged by Debian (`gnuplot-nox`) |
 | signoff | as installed |
 
-kowcompsizer and its tests are written in Tcl and run in plain tclsh. The sign-off runs the testbenches in ngspice and LVS in Netgen, and the layout is drawn in Magic. CI installs Tcl, tcllib, make, patch and python3 with apt-get. The EDA tools, the PDK (under `$PDK_ROOT`) and `signoff` come with the machine, and CI only checks that they are there.
+kowcompsizer and its tests are written in Tcl and run in plain tclsh. The sign-off runs the testbenches in ngspice and LVS in Netgen, and the layout is drawn in Magic. CI installs Tcl, tcllib, make, patch, python3 and gnuplot-nox with apt-get. The EDA tools, the PDK (under `$PDK_ROOT`) and `signoff` come with the machine, and CI only checks that they are there.
 
-The first cut of the design is explained in `doc/first_cut.md`. `make first-cut` runs the small decks in `doc/first_cut/` that check its hand calculation. The project's own table of design-review findings is `doc/design_review.rst`, and `doc/ci_budget.md` records what a CI run costs.
+The first cut of the design is explained in `doc/first_cut.md`, and the lookup tables in `doc/lookup_tables.md`. `make first-cut` runs the small decks in `doc/first_cut/` that check its hand calculation. The project's own table of design-review findings is `doc/design_review.rst`, and `doc/ci_budget.md` records what a CI run costs.
+
+## Lookup tables, figures and plots
+
+`kowcompsizer lut` (`make lut`) sweeps the kit's nfet_01v8_lvt and pfet_01v8_lvt in ngspice at 11 corners and writes 22 tables into `build/lut/`, about 870 MB. It runs `--jobs` decks at once (default `nproc`), prints a line per table and a last line with the CPU time and the number of processes, and builds again only the tables whose header no longer matches the kit or the tool. `--kit` names another kit folder under `$PDK_ROOT` (default `sky130A`). `doc/lookup_tables.md` describes the grid, the file format and the lookup.
+
+`kowcompsizer figures [SPEC]` (`make figures`) reads the spec dict `spec/comparator_800k.tcl` and the limits it names, and prints the LSB, the cycles per conversion and the conversion rates at 800 kHz and 200 kHz, with the reference paper's quoted rates beside them, followed by the limits and corners. It also writes the text to `build/figures/<cell>.txt`.
+
+`kowcompsizer plot` (`make plot`) draws gm/ID and ID/W against VGS for every channel length, one PNG each per device, into `build/plots/`. The options are `--corner`, `--vds`, `--vsb`, `--w`, `--tables` and `--out`.
 
 ## Views
 
@@ -48,4 +57,4 @@ Both options default to the values shown. A record with a missing or unknown key
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every `tests/*.test` file and prints each case with its result, ending with a line such as `250 passed, 0 failed`. With `--flow` it also runs `make views`, `make layout` and the sign-off as cases, keeping their output in `build/test/`. A case listed in `signoff/pending` as `kowcompsizer:test:<case>` is a known miss. It is printed but not counted while it fails, and it fails the run once it passes, until its row is removed.
+`tclsh tests/all.tcl` runs every `tests/*.test` file and prints each case with its result, ending with a line such as `250 passed, 0 failed`. With `--flow` it also runs `make lut`, `make figures` and `make plot` before the test files, and `make views`, `make layout` and the sign-off after them, as cases that keep their output in `build/test/`. A case listed in `signoff/pending` as `kowcompsizer:test:<case>` is a known miss. It is printed but not counted while it fails, and it fails the run once it passes, until its row is removed.
