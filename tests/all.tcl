@@ -64,12 +64,14 @@ if {[catch {read_pending $runner::pending_file} result]} {
 if {$runner::flow} {
     puts "---- flow, tables (output in build/test/)"
     foreach {name command} {
-        flow-make-lut     {make lut}
-        flow-make-figures {make figures}
-        flow-make-plot    {make plot}
+        flow-make-lut     {make --no-print-directory lut}
+        flow-make-figures {make --no-print-directory figures}
+        flow-make-plot    {make --no-print-directory plot}
     } {
         lassign [command_case $command build/test/$name.out] outcome lines
-        if {$outcome eq "pass"} {
+
+        # The table build's last line gives its CPU time and process count
+        if {$outcome eq "pass" && $name eq "flow-make-lut"} {
             set lines [lrange [split [string trim [read_text build/test/$name.out]] \n] end end]
         }
         runner::report $name $outcome $lines

@@ -56,6 +56,9 @@ namespace eval kowcompsizer::lut {
         set ngbehavior=hsa
     }
 
+    # Where the lookup finds the tables
+    variable folder build/lut
+
     # Loaded tables by path: header dict, body bytes and index strides
     variable loaded
 
@@ -255,42 +258,41 @@ proc kowcompsizer::lut::header_json {header} {
     package require json::write
     json::write indented 0
     json::write aligned 0
-    set grid {}
-    foreach axis {l w vsb vds vgs} {
-        lappend grid $axis [json::write array {*}[dict get $header grid $axis]]
-    }
-    set files {}
-    dict for {name sum} [dict get $header model_files] {
-        lappend files $name [json::write string $sum]
-    }
-    set columns {}
-    foreach pair [dict get $header devices] {
-        lappend columns [json::write array {*}$pair]
-    }
-    set strings {}
-    foreach key {format tool device model polarity corner process kit simulator} {
-        lappend strings $key [json::write string [dict get $header $key]]
-    }
-    set lists {}
-    foreach key {options order stored} {
-        set items {}
-        foreach item [dict get $header $key] {
-            lappend items [json::write string $item]
+    set fields {}
+    foreach key {format tool device model polarity corner process temp kit model_files
+            sw_mm_vth0 simulator options grid order devices stored doubles} {
+        set value [dict get $header $key]
+        switch -- $key {
+            temp - sw_mm_vth0 - doubles {
+                set json $value
+            }
+            model_files {
+                set members {}
+                dict for {name sum} $value {
+                    lappend members $name [json::write string $sum]
+                }
+                set json [json::write object {*}$members]
+            }
+            grid {
+                set members {}
+                foreach axis {l w vsb vds vgs} {
+                    lappend members $axis [json::write array {*}[dict get $value $axis]]
+                }
+                set json [json::write object {*}$members]
+            }
+            devices {
+                set json [json::write array {*}[lmap pair $value {json::write array {*}$pair}]]
+            }
+            options - order - stored {
+                set json [json::write array {*}[lmap item $value {json::write string $item}]]
+            }
+            default {
+                set json [json::write string $value]
+            }
         }
-        lappend lists $key [json::write array {*}$items]
+        lappend fields $key $json
     }
-    json::write object \
-        {*}[lrange $strings 0 11] \
-        temp [dict get $header temp] \
-        {*}[lrange $strings 12 end] \
-        model_files [json::write object {*}$files] \
-        sw_mm_vth0 [dict get $header sw_mm_vth0] \
-        {*}[lrange $lists 0 1] \
-        grid [json::write object {*}$grid] \
-        {*}[lrange $lists 2 3] \
-        devices [json::write array {*}$columns] \
-        {*}[lrange $lists 4 5] \
-        doubles [dict get $header doubles]
+    json::write object {*}$fields
 }
 
 # Number of doubles in a body, and the strides of its indices
@@ -627,8 +629,6 @@ proc kowcompsizer::lut::forget {} {
 }
 
 # Lookup
-
-variable kowcompsizer::lut::folder build/lut
 
 proc kowcompsizer::lut::table_path {device corner} {
     variable folder

@@ -4,27 +4,38 @@ A CI run must finish within 60 minutes on two cores. Loading the kit's models is
 
 ## Whole run on two cores
 
-`.ci/run` was run in a fresh clone of commit e737672, with an empty HOME, pinned to two cores:
+`.ci/run` was run in a fresh clone of commit 43b4d79, with an empty HOME, pinned to two cores:
 
 ```
 git clone -q . ../main-ci && cd ../main-ci
 HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run
 ```
 
-It passed (`389 passed, 0 failed`, sign-off verdict OPEN with only pending rows open) in 18 min 0 s of wall time and 25.6 min of CPU.
+It passed (`515 passed, 0 failed`, sign-off verdict OPEN with only pending rows open) in 14 min 46 s of wall time and 22.4 min of CPU.
 
 | Part | ngspice processes | Wall time on two cores |
 |---|---|---|
-| apt-get, unit tests (including 32 stand-in runs of the bench decks), views and layout | 32, without kit models | 51 s |
+| lookup tables (`make lut`), 22 tables | 23, loading the kit's combined library | 2 min 10 s |
+| apt-get, unit tests (32 stand-in runs of the bench decks and 4 direct `.op` runs of the lookup tests), figures, plots, views and layout | 36 | |
+| sign-off: DRC, LVS, extraction, LEF, lock, rebuilt views, spec benches and faults | 85 on the extracted cell | |
+| total | 144 | 14 min 46 s |
+
+The parts of the sign-off were timed on two cores at commit e737672 (18 min 0 s in all then), and this run did not time them again:
+
+| Sign-off part | ngspice processes | Wall time on two cores at e737672 |
+|---|---|---|
 | DRC, LVS, extraction, LEF, lock and rebuilt views | | 8 s |
 | spec: dynamic, 9 corners at 2 bias points | 18 | 475 s for the three benches |
 | spec: powerdown, 9 corners | 9 | |
 | spec: offset, 40 samples at tt | 40 | |
 | faults: latch outputs shorted, LVS | | 553 s for both entries |
 | faults: latch outputs shorted, dynamic bench at every corner and bias | 18 | |
-| total | 117, of which 85 on the extracted cell | 18 min 0 s |
 
 The sign-off runs the second fault's 18 dynamic runs one after another, so only one of the two cores works for most of those 553 s.
+
+## Lookup tables
+
+The architecture gives the table build 8 min of CPU. `make lut` on an empty `build/lut/`, pinned to two cores in the clone above (`taskset -c 0,1 /usr/bin/time -v make --no-print-directory lut`), took 2 min 10 s of wall time and 253 s of CPU, with 29 processes: 22 ngspice sweeps, `ngspice -v`, `nproc` and five `sha256sum` runs. The ngspice sweeps took 222 s of it, about 12 s for an nfet table and 6 s for a pfet table, and reading the raw files into tables 31 s. The CI run above printed 248 s of CPU and 29 processes for the same build. The tables take 866 MB of disk, and no process of the build grew beyond 99 MB of memory.
 
 ## Cost of one run
 
@@ -39,4 +50,4 @@ Each figure is the CPU time of one ngspice process on the extracted cell, measur
 
 The offset search avoids `reset` and runs inside one transient, so a sample is a single process. Both transient benches miss the figures of the architecture's budget (section Sign-off and CI). The extracted netlist has 408 resistors, and Magic gives the body of every device its own node, joined to the others through the well and substrate resistance. In a scratch run, not kept in the repository, with the nodes of vss, vdd, ibias and the two tail nets merged by hand in the extracted netlist, an offset sample took 6.2 s, so most of the cost lies in that network. The sign-off's extraction is not ours to change, so the budget and the layout have to live with it. The misses are listed in `signoff/pending` as `kowcompsizer:ci-budget`.
 
-Today the run takes 18 min on two cores against the 60 min limit. The architecture's budget adds about 18 min of CPU for the S-curve, kickback and adc benches, but at three times its cost per transient they would need about 50 min, so those benches will need shorter decks.
+Today the run takes about 15 min on two cores against the 60 min limit. The architecture's budget adds about 18 min of CPU for the S-curve, kickback and adc benches, but at three times its cost per transient they would need about 50 min, so those benches will need shorter decks.
