@@ -252,6 +252,8 @@ foreach {key value result} {
     vdd      NaN           {vdd=NaN.tcl: vdd "NaN" is not a finite number}
     clock_hz Inf           {clock_hz=Inf.tcl: clock_hz "Inf" is not a finite number}
     load_f   1e999         {load_f=1e999.tcl: load_f "1e999" is not a finite number}
+    clock_hz 0x10          {clock_hz=0x10.tcl: clock_hz "0x10" is not a number}
+    clock_hz 010           {clock_hz=010.tcl: clock_hz "010" is not a number}
     load_f   0             {load_f=0.tcl: load_f is 0, must be above 0}
     full_scale_vpp 0       {full_scale_vpp=0.tcl: full_scale_vpp is 0, must be above 0}
     tracking_clock_hz 1    accepted

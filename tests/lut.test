@@ -6,11 +6,12 @@ namespace import ::tcltest::*
 
 set auto_path [linsert $auto_path 0 [file join $root lib]]
 package require kowcompsizer
+source [file join $root tests synthetic_tables.tcl]
 
 namespace eval lut_test {
     variable work [file join $::root build test work lut]
     variable tables [file join $::root build lut]
-    variable stored {id gm gds gmbs vth cgg cgs cgd cdd capbd}
+    variable stored $synthetic_tables::stored
     variable grid {
         l {0.5 1 2}
         w {1 2}
@@ -24,19 +25,8 @@ namespace eval lut_test {
 }
 
 proc lut_test::header {} {
-    variable stored
     variable grid
-    set devices {}
-    foreach length [dict get $grid l] {
-        foreach width [dict get $grid w] {
-            lappend devices [list $length $width]
-        }
-    }
-    dict create format $kowcompsizer::lut::format tool "kowcompsizer test" \
-        device nfet_01v8_lvt model sky130_fd_pr__nfet_01v8_lvt polarity n \
-        corner tt process tt temp 27 kit /nowhere/sky130.lib.spice \
-        model_files {sky130.lib.spice 0123} sw_mm_vth0 0.005 simulator ngspice-45 \
-        options {} grid $grid order {vsb vds vgs} devices $devices stored $stored
+    synthetic_tables::header nfet_01v8_lvt n $grid
 }
 
 # Stored values that differ at every grid point, rising along every axis
@@ -51,37 +41,6 @@ proc lut_test::value {sign quantity length width bulk drain gate} {
     expr {($q + 1) * pow($base, 1.5) * 1e-6}
 }
 
-# Body in the tables' layout, from a command prefix that gives each value
-proc lut_test::body {header generator} {
-    set grid [dict get $header grid]
-    set doubles {}
-    set bulk 0
-    foreach -> [dict get $grid vsb] {
-        set drain 0
-        foreach -> [dict get $grid vds] {
-            set gate 0
-            foreach vgs [dict get $grid vgs] {
-                lappend doubles $vgs
-                set length 0
-                foreach -> [dict get $grid l] {
-                    set width 0
-                    foreach -> [dict get $grid w] {
-                        foreach quantity [dict get $header stored] {
-                            lappend doubles [{*}$generator $quantity $length $width $bulk $drain $gate]
-                        }
-                        incr width
-                    }
-                    incr length
-                }
-                incr gate
-            }
-            incr drain
-        }
-        incr bulk
-    }
-    binary format q* $doubles
-}
-
 # A synthetic table as folder/nfet_01v8_lvt.tt.lut, made current for the lookup
 proc lut_test::table {name {generator {lut_test::value 1}} {header ""}} {
     variable work
@@ -91,7 +50,7 @@ proc lut_test::table {name {generator {lut_test::value 1}} {header ""}} {
     set folder [file join $work $name]
     file mkdir $folder
     set path [file join $folder nfet_01v8_lvt.tt.lut]
-    kowcompsizer::lut::write_table $path $header [body $header $generator]
+    kowcompsizer::lut::write_table $path $header [synthetic_tables::body $header $generator]
     use $folder
     return $path
 }
@@ -389,7 +348,7 @@ proc lut_test::raw {path header args} {
     if {[dict get $options swap]} {
         set names [lreplace $names 0 1 [lindex $names 1] [lindex $names 0]]
     }
-    set body [body $header {lut_test::value 1}]
+    set body [synthetic_tables::body $header {lut_test::value 1}]
     set row [expr {1 + [llength $names]}]
     set points [llength [dict get $grid vgs]]
     set plots [expr {[llength [dict get $grid vsb]] * [llength [dict get $grid vds]]}]
@@ -506,9 +465,7 @@ proc lut_test::direct_op {name process temp polarity devices vgs vds vsb} {
     variable work
     set folder [file join $work op-$name]
     file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join [lmap line [split [string trim $kowcompsizer::lut::spiceinit] \n] {string trim $line}] \n]
-    close $channel
+    kowcompsizer::lut::write_spiceinit $folder
     set model [expr {$polarity eq "n" ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__pfet_01v8_lvt"}]
     set lines [list "* direct operating point, $name"]
     lappend lines ".lib \"[kowcompsizer::lut::kit_library sky130A]\" $process" ".temp $temp"

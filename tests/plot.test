@@ -5,11 +5,11 @@ namespace import ::tcltest::*
 
 lappend auto_path [file join $root lib]
 package require kowcompsizer
+source [file join $root tests synthetic_tables.tcl]
 
 namespace eval plot_test {
     variable work [file join build test work plot]
     variable tables [file join $work tables]
-    variable stored {id gm gds gmbs vth cgg cgs cgd cdd capbd}
     variable grid {
         l {0.5 1}
         w {1 2}
@@ -48,43 +48,21 @@ proc plot_test::values {length width bulk drain gate} {
         cgg 1e-15 cgs -5e-16 cgd -2e-16 cdd 1e-16 capbd 1e-16
 }
 
+# The synthetic device's values at grid indices, for synthetic_tables::body
+proc plot_test::value_at {quantity length width bulk drain gate} {
+    variable grid
+    set point [values [lindex [dict get $grid l] $length] [lindex [dict get $grid w] $width] \
+        [lindex [dict get $grid vsb] $bulk] [lindex [dict get $grid vds] $drain] \
+        [lindex [dict get $grid vgs] $gate]]
+    dict get $point $quantity
+}
+
 proc plot_test::table {device polarity} {
     variable tables
-    variable stored
     variable grid
-    set devices {}
-    foreach length [dict get $grid l] {
-        foreach width [dict get $grid w] {
-            lappend devices [list $length $width]
-        }
-    }
-    set header [dict create format $kowcompsizer::lut::format tool "kowcompsizer test" \
-        device $device model sky130_fd_pr__$device polarity $polarity \
-        corner tt process tt temp 27 kit /nowhere/sky130.lib.spice \
-        model_files {sky130.lib.spice 0123} sw_mm_vth0 0.005 simulator ngspice-45 \
-        options {} grid $grid order {vsb vds vgs} devices $devices stored $stored]
-
-    # Rows of vgs and then every device's stored values, by vsb, vds and vgs
-    set doubles {}
-    foreach bulk [dict get $grid vsb] {
-        foreach drain [dict get $grid vds] {
-            foreach gate [dict get $grid vgs] {
-                lappend doubles $gate
-                foreach pair $devices {
-                    lassign $pair length width
-                    set point [values $length $width $bulk $drain $gate]
-                    foreach quantity $stored {
-                        lappend doubles [dict get $point $quantity]
-                    }
-                }
-            }
-        }
-    }
-    if {[llength $doubles] != [dict get [kowcompsizer::lut::layout $header] doubles]} {
-        error "synthetic body of [llength $doubles] doubles does not fit its header"
-    }
+    set header [synthetic_tables::header $device $polarity $grid]
     kowcompsizer::lut::write_table [file join $tables $device.tt.lut] $header \
-        [binary format q* $doubles]
+        [synthetic_tables::body $header plot_test::value_at]
 }
 
 plot_test::table nfet_01v8_lvt n

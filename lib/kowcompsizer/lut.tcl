@@ -49,11 +49,11 @@ namespace eval kowcompsizer::lut {
 
     # The sign-off's start-up file for sky130
     variable spiceinit {
-        set num_threads=1
-        set ng_nomodcheck
-        set norefvalue
-        set numdgt=10
-        set ngbehavior=hsa
+        {set num_threads=1}
+        {set ng_nomodcheck}
+        {set norefvalue}
+        {set numdgt=10}
+        {set ngbehavior=hsa}
     }
 
     # Where the lookup finds the tables
@@ -202,6 +202,13 @@ proc kowcompsizer::lut::mismatch_coefficient {library process model} {
     return [expr {double($value)}]
 }
 
+proc kowcompsizer::lut::write_spiceinit {folder} {
+    variable spiceinit
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $spiceinit \n]
+    close $channel
+}
+
 proc kowcompsizer::lut::simulator_version {} {
     if {[catch {exec ngspice -v 2>@1} text]} {
         if {![regexp {ngspice-\d+} $text]} {
@@ -223,10 +230,6 @@ proc kowcompsizer::lut::expected_header {device corner library checksums coeffic
     variable corners
     variable stored
     variable spiceinit
-    set options {}
-    foreach line [split [string trim $spiceinit] \n] {
-        lappend options [string trim $line]
-    }
     set grid [grid $device]
     set columns {}
     foreach length [dict get $grid l] {
@@ -247,7 +250,7 @@ proc kowcompsizer::lut::expected_header {device corner library checksums coeffic
         model_files $checksums \
         sw_mm_vth0 $coefficient \
         simulator $simulator \
-        options $options \
+        options $spiceinit \
         grid $grid \
         order {vsb vds vgs} \
         devices $columns \
@@ -311,7 +314,6 @@ proc kowcompsizer::lut::layout {header} {
 # Deck
 
 proc kowcompsizer::lut::deck {header} {
-    variable spiceinit
     set device [dict get $header device]
     set model [dict get $header model]
     set grid [dict get $header grid]
@@ -854,7 +856,6 @@ proc kowcompsizer::lut::build {options} {
     variable devices
     variable corners
     variable folder
-    variable spiceinit
     set folder [dict get $options --out]
     set jobs [dict get $options --jobs]
     set processes 0
@@ -937,75 +938,35 @@ proc kowcompsizer::lut::build {options} {
     return 0
 }
 
-# A table is current when its header equals the one wanted and its body is whole
+# A table is current when its header, written out again, reads exactly as the
+# one wanted and its body is whole. The stored quantities come in the order
+# ngspice sorts them, so only that they are the same ones is asked.
 proc kowcompsizer::lut::current {path header} {
-    if {![file isfile $path]} {
-        return 0
-    }
     if {[catch {read_header $path} result]} {
         return 0
     }
     lassign $result found offset
     dict set header doubles [dict get [layout $header] doubles]
-    foreach key [dict keys $header] {
-        if {![dict exists $found $key]} {
-            return 0
-        }
-        set want [dict get $header $key]
-        set have [dict get $found $key]
-        if {$key in {model_files grid}} {
-            foreach inner [lsort [dict keys $want]] {
-                if {![dict exists $have $inner] || ![same_values [dict get $want $inner] [dict get $have $inner]]} {
-                    return 0
-                }
-            }
-            if {[dict size $want] != [dict size $have]} {
-                return 0
-            }
-        } elseif {$key eq "stored"} {
-            if {[lsort $want] ne [lsort $have]} {
-                return 0
-            }
-        } elseif {![same_values $want $have]} {
-            return 0
-        }
+    if {[dict size $found] != [dict size $header]
+            || [lsort [dict get $found stored]] ne [lsort [dict get $header stored]]} {
+        return 0
     }
-    if {[dict size $found] != [dict size $header]} {
+    dict set header stored [dict get $found stored]
+    if {[catch {header_json $found} written] || $written ne [header_json $header]} {
         return 0
     }
     expr {[file size $path] - $offset == 8 * [dict get $header doubles]}
 }
 
-proc kowcompsizer::lut::same_values {want have} {
-    if {[llength $want] != [llength $have]} {
-        return 0
-    }
-    foreach a $want b $have {
-        if {[string is double -strict $a] && [string is double -strict $b]} {
-            if {$a != $b} {
-                return 0
-            }
-        } elseif {$a ne $b} {
-            return 0
-        }
-    }
-    return 1
-}
-
 proc kowcompsizer::lut::start {item} {
     variable folder
     variable running
-    variable spiceinit
     lassign $item device corner header
     set key $device.$corner
     set run [file join $folder run $key]
     file delete -force $run
     file mkdir $run
-    set channel [open [file join $run .spiceinit] w]
-    foreach line [split [string trim $spiceinit] \n] {
-        puts $channel [string trim $line]
-    }
-    close $channel
+    write_spiceinit $run
     set channel [open [file join $run sweep.sp] w]
     puts -nonewline $channel [deck $header]
     close $channel

@@ -182,8 +182,11 @@ proc kowcompsizer::spec::value_problems {key value kind} {
     if {![string is double -strict $value] || $value ne [string trim $value]} {
         return [list "$key \"$value\" is not a number"]
     }
-    if {![is_number $value]} {
+    if {[catch {expr {abs(double($value)) < Inf}} finite] || !$finite} {
         return [list "$key \"$value\" is not a finite number"]
+    }
+    if {![is_number $value]} {
+        return [list "$key \"$value\" is not a number"]
     }
     switch -- $kind {
         positive {
@@ -200,15 +203,10 @@ proc kowcompsizer::spec::value_problems {key value kind} {
     return {}
 }
 
-# Finite double, because Tcl also reads NaN, Inf and 1e999 as doubles
+# Plain decimal numbers only, as in the sizing record, because Tcl would
+# read 0x10 as hex and 010 as octal
 proc kowcompsizer::spec::is_number {value} {
-    if {![string is double -strict $value] || $value ne [string trim $value]} {
-        return 0
-    }
-    if {[catch {expr {abs(double($value))}} magnitude]} {
-        return 0
-    }
-    expr {$magnitude < Inf}
+    kowcompsizer::record::is_number $value
 }
 
 # Read a limits TOML file through python3, returning it as a dict

@@ -33,7 +33,7 @@ The first cut of the design is explained in `doc/first_cut.md`, and the lookup t
 
 ## Lookup tables, figures and plots
 
-`kowcompsizer lut` (`make lut`) sweeps the kit's nfet_01v8_lvt and pfet_01v8_lvt in ngspice at 11 corners and writes 22 tables into `build/lut/`, about 870 MB. It runs `--jobs` decks at once (default `nproc`), prints a line per table and a last line with the CPU time and the number of processes, and builds again only the tables whose header no longer matches the kit or the tool. `--kit` names another kit folder under `$PDK_ROOT` (default `sky130A`). `doc/lookup_tables.md` describes the grid, the file format and the lookup.
+`kowcompsizer lut` (`make lut`) sweeps the kit's nfet_01v8_lvt and pfet_01v8_lvt in ngspice at 11 corners and writes 22 tables into `build/lut/`. It runs `--jobs` decks at once (default `nproc`), prints a line per table and a last line with the CPU time and the number of processes, and builds again only the tables whose header no longer matches the kit or the tool. `--kit` names another kit folder under `$PDK_ROOT` (default `sky130A`). `doc/lookup_tables.md` describes the grid, the file format and the lookup.
 
 `kowcompsizer figures [SPEC]` (`make figures`) reads the spec dict `spec/comparator_800k.tcl` and the limits it names, and prints the LSB, the cycles per conversion and the conversion rates at 800 kHz and 200 kHz, with the reference paper's quoted rates beside them, followed by the limits and corners. It also writes the text to `build/figures/<cell>.txt`.
 

@@ -28,7 +28,7 @@ Each device is simulated as one finger (nf = 1) with the diffusion areas, perime
 | cgs, cgd | gate-source and gate-drain capacitance, positive | F |
 | cdd | drain capacitance, including the drain junction | F |
 
-ngspice reports `cgs` and `cgd` as derivatives of the gate charge, which are negative, and its `cdd` leaves out the drain junction, which it reports as `capbd`. The tables keep ngspice's own ten values, and the lookup returns the positive capacitances and `cdd + capbd`. For a 2/1 um nfet in strong inversion the junction is about 0.8 fF and the intrinsic `cdd` only 0.01 fF, so a `cdd` without the junction would be useless for the latch nodes.
+ngspice reports `cgs` and `cgd` as derivatives of the gate charge, which are negative, and its `cdd` leaves out the drain junction, which it reports as `capbd`. The tables keep ngspice's own ten values, and the lookup returns the positive capacitances and `cdd + capbd`. For a 2/1 um pfet at VSG 0.8 V, VSD 0.6 V and VBS 0.3 V at tt, the junction is 0.83 fF and the intrinsic `cdd` only 0.007 fF (a scratch `.op` on 2026-12-23, which the table's lookup at the same point gave back exactly), so a `cdd` without the junction would be useless for the latch nodes.
 
 ## Building
 
@@ -36,7 +36,7 @@ ngspice reports `cgs` and `cgd` as derivatives of the gate charge, which are neg
 
 A table starts with one line of JSON and continues with little-endian doubles. The header holds the kit's library path, the SHA-256 of the library and of every file its corner section includes, the grid, the tool version, the ngspice version, the start-up options, and the kit's mismatch coefficient `sw_mm_vth0` for the device, read from the model files. The body is ordered by VSB, then VDS, then VGS, and each row holds the VGS value followed by the ten values of each L and W in turn. `kowcompsizer lut` keeps a table whose header equals the one it would write and whose body has the right length, and builds every other one again.
 
-An nfet table is 65 MB and a pfet table 18 MB, 866 MB for all 22. Loading one takes about 0.08 s. A lookup on a grid point takes about 35 us and one between grid points about 140 us (tt, on this machine).
+In the `build/lut/` of `make lut` here, an nfet table is 65 MB and a pfet table 18 MB, 866 MB for all 22. Loading one takes about 0.08 s. A lookup on a grid point takes about 35 us and one between grid points about 140 us. These times come from a scratch Tcl script, not kept, that loaded the nfet tt table and timed 100 lookups of each kind on this machine on 2026-12-23.
 
 ## Lookup
 
@@ -44,11 +44,11 @@ The lookup is multilinear in L, W, VGS, VDS and VSB, and scales every quantity b
 
 A point outside the grid, a missing table, a header that does not parse or lacks a key, a body of the wrong length and a NaN next to the point are each an error that names the file and the point. Nothing is clamped. gm/ID where id is zero (at VDS = 0) is an error, too.
 
-For example, an nfet of L = 1 um at tt, VDS 0.6 V and VSB 0 reaches gm/ID = 15 /V at VGS = 0.576 V.
+For example, an nfet of L = 1 um and W = 2 um at tt, VDS 0.6 V and VSB 0 reaches gm/ID = 15 /V at VGS = 0.576 V (the same scratch script).
 
 ## Checks against simulation
 
-The figures below were printed by `tests/lut.test` (it writes them to `build/test/work/lut/compare.txt`), run on the tables of `make lut` on 2026-12-23 with ngspice-45 and the kit installed here. CI runs the same test in every run.
+The figures below were printed by `tests/lut.test` (it writes them to `build/test/work/lut/compare.txt`) in the CI run of commit 1e3865b (`.ci/run` on a fresh clone, two cores, 2026-12-23, ngspice-45), on the tables that `make lut` had just built there. CI runs the same test in every run.
 
 ### Finding 1 of the design review
 
@@ -86,7 +86,7 @@ For an nfet of L = 1 um, W = 2 um at tt, VDS 0.6 V and VSB 0, the current rises 
 
 `kowcompsizer plot` draws gm/ID and ID/W against VGS for every L of the grid at one corner, VDS, VSB and finger width, with gnuplot, into `build/plots/`. It keeps the data and the gnuplot script beside each PNG. For the pfet the axes are labelled VSG, VSD and VBS.
 
-The plots at tt, ss_cold and ff_hot (VDS 0.6 V, VSB 0, W 1 um, on the tables of the run above) show a few things about these models that matter for sizing:
+The plots at tt, ss_cold and ff_hot (VDS 0.6 V, VSB 0, W 1 um), drawn by `kowcompsizer plot` on 2026-12-23 from tables that `kowcompsizer lut` had built on this machine the same day in a scratch folder, show a few things about these models that matter for sizing:
 
 - The nfet's gm/ID in weak inversion does not follow L in order. It is 27.9 /V at L = 0.35 um, rises to 31.9 /V at 2 um and falls to 30.5 /V at 4 um. Short nfets also carry less current per width in weak inversion than L = 0.5 um.
 - Every pfet curve has a shoulder in gm/ID around VSG 0.3 V to 0.4 V. The pfet gm/ID curves of L = 2, 3 and 4 um lie almost on one another.
