@@ -1,4 +1,4 @@
-# Lookup tables, views, layout and sign-off of comparator_800k
+# Lookup tables, views, layout, sign-off and prediction check of comparator_800k
 
 PDK_ROOT ?= /opt/pdk
 TCLSH ?= tclsh
@@ -6,9 +6,9 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS = build/gds/comparator_800k.gds
 LEF = build/views/comparator_800k/comparator_800k.lef
 
-.PHONY: all lut views figures plot layout signoff test first-cut clean
+.PHONY: all lut views figures plot layout signoff check test first-cut energy-study clean
 
-all: lut figures plot views layout signoff
+all: lut figures plot views layout signoff check
 
 # Tables are rebuilt only where their header no longer matches the kit
 lut:
@@ -34,6 +34,10 @@ layout:
 signoff:
 	signoff run signoff/comparator_800k.toml
 
+# The prediction check reads the sign-off's report, so it comes after it
+check: views
+	$(TCLSH) bin/kowcompsizer check prediction
+
 test:
 	$(TCLSH) tests/all.tcl --flow
 
@@ -44,6 +48,10 @@ first-cut: views
 		ngspice -b $$deck > ../../build/first_cut/$${deck%.sp}.txt 2>&1 || exit 1; \
 		grep -E '^[a-z_0-9]+ = ' ../../build/first_cut/$${deck%.sp}.txt | sed "s/^/$${deck%.sp}: /"; \
 	done
+
+# Supply energy of the schematic by branch, tt and ff_hot at 0.8 and 1.2 of the bias
+energy-study: views
+	$(TCLSH) doc/energy/branches.tcl
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the faults that the design review of the architecture found before design started, and of the cases from the second review of the architecture. Each row gives the failing case, how severe it is, what was done about it, and the run or test that covers it. A row whose test belongs to a later issue says so. "Sign-off run" means ``signoff run signoff/comparator_800k.toml`` on the extracted layout, as CI runs it.
+This is the project's own table of the faults that the design review of the architecture found before design started, of the cases from the second review of the architecture, and of the review of the energy and budget changes. Each row gives the failing case, how severe it is, what was done about it, and the run or test that covers it. A row whose test belongs to a later issue says so. "Sign-off run" means ``signoff run signoff/comparator_800k.toml`` on the extracted layout, as CI runs it.
 
 Findings of the first review
 ----------------------------
@@ -29,7 +29,7 @@ Findings of the first review
      - Without a cut, the tail and the integration nodes fell to ground after every decision and the next reset bought the channel charge of the pair back, so offset and energy could not be met together.
      - high
      - The NOR of the outputs drives a second switch in the tail, which stops the tail current once either output rises. The energy is measured over a whole conversion (see case 3 of the second review).
-     - Energy at all nine corners and both bias points (sign-off run). The comparison of the predicted energy with a hand C V^2 comes with the sizer. ``doc/first_cut.md`` compares the first cut's energy with a hand estimate at tt.
+     - Energy at all nine corners and both bias points (sign-off run). The latch model's energy against a hand C V^2: ``tests/model.test``, cases ``model.cv2-output`` and ``model.cv2-go`` (10 fF more on ``outp`` or ``go`` adds 14.4 fJ at 1.2 V, within 3 %). ``doc/first_cut.md`` compares the first cut's energy with a hand estimate at tt.
    * - 4
      - The lvt pfets at 0.35 um leak hundreds of nA at the hot fast corners, so a leaking reset pfet held an integration node up and the latch did not decide.
      - high
@@ -38,8 +38,8 @@ Findings of the first review
    * - 5
      - The wrong-L-column fault could not fail the prediction check, because the compared figures moved by less than its 30 % bar.
      - high
-     - The check biases each device at its predicted terminal voltages and compares id and gm.
-     - Later issue (prediction check and its fault entry).
+     - ``kowcompsizer check prediction`` biases each device at its predicted terminal voltages and compares id and gm, and the whole cell's tail current, tail node and pair VGS at the frozen point.
+     - The ``wrong_l_column`` fault entry of the sign-off run (``tests/faults/wrong_l_column.patch``, command ``check prediction --devices``). With the patch the check fails on 87 of 204 figures at fs_cold alone, worst -49.7 %, and the pair itself is 30 % to 31 % off at ff_hot and sf_hot (scratch run of the patched copy at the commit that added the entry). ``tests/check.test`` holds the unit cases of the check.
    * - 6
      - With the latch outputs shorted the bench gave no decision time, which voids a run instead of failing the row.
      - high
@@ -86,7 +86,7 @@ Cases of the second review
    * - 2
      - The first conversion after power-up or a long idle starts from a discharged mirror gate and loses its first decisions.
      - not built yet (listed)
-     - Held in the rule for the controller: after power-up, or after ``en`` has been low for more than 1 ms, ``en`` must stay high for at least 80 us before the first evaluate edge. From a discharged gate the mirror settles to 1 % of its current in 71 us at ss_cold and 0.8 of the bias (``doc/first_cut/startup_ss_cold.sp``). With ``en`` low the gate drifts by 0.45 mV in the first 10 us and by 18 mV in 1 ms at ff_hot (``doc/first_cut/hold_ff_hot.sp``), so an idle of a few conversions costs about 1 % of the current.
+     - Held in the rule for the controller: after power-up, or after ``en`` has been low for more than 100 us (1 ms before row R5 below), ``en`` must stay high for at least 80 us before the first evaluate edge. From a discharged gate the mirror settles to 1 % of its current in 71 us at ss_cold and 0.8 of the bias (``doc/first_cut/startup_ss_cold.sp``). With ``en`` low the gate drifts by 0.45 mV in the first 10 us and by 18 mV in 1 ms at ff_hot (``doc/first_cut/hold_ff_hot.sp``), so an idle of a few conversions costs about 1 % of the current.
      - ``kowcompsizer:controller`` in ``signoff/pending``. The adc bench in a later issue starts from a discharged gate with 0xFF first.
    * - 3
      - Averaging the energy over the eight compare periods counts eight decisions but only seven recharges, so a cell over the limit can pass.
@@ -98,3 +98,41 @@ Cases of the second review
      - fixed
      - The port table now states that ``ibias`` must be valid within 300 ns of ``en`` rising, and the dynamic bench delays its reference by that much. The mirror gate carries about 1.3 pF, so at ss_cold and 0.8 of the bias a delay of 300 ns, 625 ns and 1.2 us raised the first decision from 81 ns to 83 ns, 86 ns and 86 ns (``doc/first_cut/bias_delay_ss_cold.sp``).
      - Dynamic bench at every corner (sign-off run).
+
+Review of the energy and budget changes
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - With the clock switch at the mirror's source, the source steps at every evaluate edge and drags the held gate through the mirror's gate-source capacitance, so the first decisions of a conversion were lost and energy at ff_hot rose to 314 fJ.
+     - high
+     - The clock and cut switches stay at the mirror's drain. The ``en`` switch at the source moves only at the start and end of a conversion. A drain-side switch still lifts the gate a little: in a scratch schematic run the gate rose by 35 mV at tt and 42 mV at ff_hot when the clock switch closed (``doc/energy.md``).
+     - The sizer issue: the gate's step and the first decision at tt, ff_hot, ss_cold and sf_cold for the chosen mirror.
+   * - R2
+     - No mirror change closes the energy gap, because most of the tail charge is discharge that every decision needs.
+     - high
+     - The latch model counts the tail charge as the swings of the switched nodes and splits its energy by supply branch. A study deck puts a 0 V meter on each branch.
+     - ``make energy-study`` and ``doc/energy.md``: at tt every branch is within 20 % of its meter, at ff_hot the buffers (-21 % at 0.8 of the bias) and the latch pfets (-27 %, -31 %) are not, and the misses are listed as ``kowcompsizer:energy-branches``. The model's total against the dynamic bench at all 18 points is in ``doc/energy.md``. Branches before and after sizing come with the sizer.
+   * - R3
+     - The S-curve, kickback and adc benches cannot fit the CI budget at their planned decision counts on the extracted cell.
+     - high
+     - Budget each bench as decisions times measured CPU per decision on the extracted cell, and place the S-curve levels where they carry most information.
+     - The S-curve issue: a CI run on two cores with the benches in.
+   * - R4
+     - The tail cut by series switches on the latch nodes saves 6 fJ but costs about 2 fJ per fF of latch-node load, and 0.5 fF of asymmetry gave 0.75 mV of offset.
+     - medium
+     - Not built here. The present cell keeps the NOR cut. If the sizer takes the latch-node cut, the devices sit on the axis as two half stacks of swapped order and the extracted ``lp`` and ``ln`` must differ by less than 0.1 fF.
+     - The sizer issue: ``offset --samples 0`` at every corner and the extracted ``lp`` and ``ln`` capacitances.
+   * - R5
+     - The warm-up threshold of 1 ms let the gate droop 18 mV to 27 mV at the hot corners, and the first decision took almost twice as long.
+     - medium
+     - The warm-up rule now applies after any idle longer than 100 us (``doc/first_cut.md``, the ``kowcompsizer:controller`` row of ``signoff/pending``). The latch model has no start-up row yet.
+     - The sizer issue: a dynamic-bench case that idles just under 100 us at sf_hot and ff_hot, and the start-up row of the model. The controller issue.

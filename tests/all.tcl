@@ -111,15 +111,22 @@ foreach runner::file $runner::files {
     cd $root
 }
 
-# Build and sign-off
+# Build, sign-off, the prediction check on its report, and the energy study
 if {$runner::flow} {
     puts "---- flow (output in build/test/)"
     foreach {name command} {
         flow-make-views  {make views}
         flow-make-layout {make layout}
         flow-signoff     {signoff run signoff/comparator_800k.toml}
+        flow-make-check  {make --no-print-directory check}
+        flow-make-energy-study {make --no-print-directory energy-study}
     } {
         lassign [command_case $command build/test/$name.out] outcome lines
+
+        # The prediction check's worst errors go into the test log
+        if {$outcome eq "pass" && $name eq "flow-make-check"} {
+            set lines [lsearch -all -inline [split [read_text build/test/$name.out] \n] "check prediction: worst*"]
+        }
         runner::report $name $outcome $lines
     }
 }

@@ -9,15 +9,20 @@ namespace eval kowcompsizer {
     append usage "\n       kowcompsizer lut \[--jobs N\] \[--kit NAME\] \[--out FOLDER\]"
     append usage "\n       kowcompsizer plot \[--corner NAME\] \[--vds V\] \[--vsb V\] \[--w UM\]\
         \[--tables FOLDER\] \[--out FOLDER\]"
+    append usage "\n       kowcompsizer predict \[--record FILE\] \[--wiring NETLIST\]"
+    append usage "\n       kowcompsizer check prediction \[--devices\] \[--record FILE\] \[--jobs N\]"
 }
 
 source [file join $kowcompsizer::home topology.tcl]
 source [file join $kowcompsizer::home record.tcl]
+source [file join $kowcompsizer::home area.tcl]
 source [file join $kowcompsizer::home views.tcl]
 source [file join $kowcompsizer::home spec.tcl]
 source [file join $kowcompsizer::home figures.tcl]
 source [file join $kowcompsizer::home lut.tcl]
 source [file join $kowcompsizer::home plot.tcl]
+source [file join $kowcompsizer::home model.tcl]
+source [file join $kowcompsizer::home check.tcl]
 
 # Command line, returning the exit status
 proc kowcompsizer::main {arguments} {
@@ -36,6 +41,12 @@ proc kowcompsizer::main {arguments} {
             }
             plot {
                 return [plot::command $arguments]
+            }
+            predict {
+                return [model::command $arguments]
+            }
+            check {
+                return [check::command $arguments]
             }
             help - -h - --help {
                 puts $usage

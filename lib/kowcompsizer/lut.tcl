@@ -62,8 +62,10 @@ namespace eval kowcompsizer::lut {
     # Loaded tables by path: header dict, body bytes and index strides
     variable loaded
 
-    # Closer than this to a grid value counts as on it (V and um)
-    variable snap 1e-9
+    # Closer than this to a grid value counts as on it (V and um). It only
+    # absorbs rounding, because a switch that is fully on carries leakage
+    # with picovolts across it.
+    variable snap 1e-14
 }
 
 proc kowcompsizer::lut::fail {message} {

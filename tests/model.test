@@ -1,0 +1,218 @@
+# Latch model on the tables that make lut builds
+
+package require tcltest
+namespace import ::tcltest::*
+
+set auto_path [linsert $auto_path 0 [file join $root lib]]
+package require kowcompsizer
+
+namespace eval model_test {
+    variable cases tests/cases/model
+    variable work [file join $::root build test work model]
+    variable record design/comparator_800k/sizing.json
+    file delete -force $work
+    file mkdir $work
+}
+
+proc model_test::point {corner scale args} {
+    variable record
+    set result [kowcompsizer::model::predict -record $record -corners [list $corner] -scales [list $scale] {*}$args]
+    dict get $result corners $corner points $scale
+}
+
+proc model_test::fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "accepted"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong message: $message"
+    }
+    return failed
+}
+
+proc model_test::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model_test::within {value expected relative} {
+    expr {abs($value - $expected) <= $relative * abs($expected)}
+}
+
+# Hand-worked points
+
+# At a twentieth of the bias the pair is deep in weak inversion, where
+# gm/ID is 1/(n kT/q). n comes from the table's subthreshold slope of one
+# pair unit at its own bias, read 30 mV either side of the point.
+test model.weak-inversion {the pair's gm/ID in weak inversion is 1/(n kT/q)} -body {
+    set point [model_test::point tt 0.05]
+    set nodes [dict get $point nodes]
+    set tail [dict get $nodes tail]
+    set vgs [expr {[dict get $nodes inp] - $tail}]
+    set base [dict create l 4 w 2 vds [expr {[dict get $nodes dip] - $tail}] vsb $tail]
+    set below [kowcompsizer::lut::lookup nfet_01v8_lvt tt id [dict merge $base [dict create vgs [expr {$vgs - 0.03}]]]]
+    set above [kowcompsizer::lut::lookup nfet_01v8_lvt tt id [dict merge $base [dict create vgs [expr {$vgs + 0.03}]]]]
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set slope_factor [expr {0.06 / log($above / $below) / $thermal}]
+    set hand [expr {1.0 / ($slope_factor * $thermal)}]
+    set model [expr {[dict get $point figures gm_pair_s] / (0.5 * [dict get $point figures tail_a])}]
+    list [model_test::within $model $hand 0.03] [format "n %.2f, hand %.1f /V, model %.1f /V" $slope_factor $hand $model]
+} -match glob -result {1 *}
+
+# 10 fF of wiring on one output is charged to vdd once per decision, which
+# the buffer branch must show as C vdd^2 (14.4 fJ at 1.2 V), and the same on
+# go for the NOR branch
+test model.cv2-output {wiring on outp adds C vdd^2 to the buffer branch} -body {
+    set plain [model_test::point tt 1.0]
+    set loaded [model_test::point tt 1.0 -wiring {outp 10e-15}]
+    set added [expr {[dict get $loaded energy buffers] - [dict get $plain energy buffers]}]
+    list [model_test::within $added [expr {10e-15 * 1.2 * 1.2}] 0.03] [format "%.2f fJ" [expr {1e15 * $added}]]
+} -match glob -result {1 *}
+
+test model.cv2-go {wiring on go adds C vdd^2 to the NOR branch} -body {
+    set plain [model_test::point tt 1.0]
+    set loaded [model_test::point tt 1.0 -wiring {go 10e-15}]
+    set added [expr {[dict get $loaded energy nor] - [dict get $plain energy nor]}]
+    list [model_test::within $added [expr {10e-15 * 1.2 * 1.2}] 0.03] [format "%.2f fJ" [expr {1e15 * $added}]]
+} -match glob -result {1 *}
+
+test model.bias-branch {the bias branch is the reference current times vdd over the valid time} -body {
+    set point [model_test::point tt 1.0]
+    set hand [expr {5e-9 * 1.2 * (8 * 1.25e-6 - 300e-9) / 8}]
+    model_test::within [dict get $point energy bias] $hand 1e-9
+} -result 1
+
+test model.energy-total {the total is the sum of the branches} -body {
+    set point [model_test::point ff_hot 0.8]
+    set sum 0.0
+    dict for {branch value} [dict get $point energy] {
+        set sum [expr {$sum + $value}]
+    }
+    list [dict keys [dict get $point energy]] [model_test::within [dict get $point figures energy_j] $sum 1e-12]
+} -result {{buffers reset clock_gating latch nor bias inputs} 1}
+
+test model.offset-pair {with no latch term the offset is the pair's Pelgrom term} -body {
+    set point [model_test::point tt 1.0]
+    set coefficient [dict get [kowcompsizer::lut::header nfet_01v8_lvt tt] sw_mm_vth0]
+    set hand [expr {sqrt(2.0) * $coefficient / sqrt(4 * 2 * 4)}]
+    list [model_test::within [dict get $point details sigma_pair_v] $hand 1e-9] \
+        [expr {[dict get $point figures offset_sigma_v] > $hand}]
+} -result {1 1}
+
+# The integration drive is half the tail current less the leakage on a latch
+# node. At fs_hot the leakage is about 12 nA, so a bias that puts half the
+# tail just under it must fail, and one just over it must not.
+test model.leakage-edge {a tail too weak for the leakage fails, one just stronger passes} -body {
+    set point [model_test::point fs_hot 1.0]
+    set leak [dict get $point figures leak_lp_a]
+    set ratio [expr {2 * $leak / [dict get $point figures tail_a]}]
+    set near [model_test::point fs_hot $ratio]
+    set ratio [expr {$ratio * 2 * $leak / [dict get $near figures tail_a]}]
+    set under [model_test::fails {model_test::point fs_hot [expr {0.9 * $ratio}]} "*leakage*exceeds half the tail current*"]
+    set over [model_test::fails {model_test::point fs_hot [expr {1.1 * $ratio}]} "*"]
+    list $under $over
+} -result {failed accepted}
+
+# Solver
+
+test model.root-increasing {the root of an increasing function is found} -body {
+    set found [kowcompsizer::model::root {apply {{x} {expr {$x * $x * $x - 0.125}}}} 0.0 1.0 1e-9]
+    expr {abs($found - 0.5) < 1e-8}
+} -result 1
+
+test model.root-no-bracket {a function that does not change sign fails} -body {
+    model_test::fails {kowcompsizer::model::root {apply {{x} {expr {$x + 1}}}} 0.0 1.0 1e-9} "no root between*"
+} -result failed
+
+test model.root-falling {a falling function is not bracketed and fails} -body {
+    model_test::fails {kowcompsizer::model::root {apply {{x} {expr {0.5 - $x}}}} 0.0 1.0 1e-9} "no root between*"
+} -result failed
+
+# Wiring from an extracted netlist
+
+test model.wiring-pieces {pieces of a net add up, and rails are not nets} -body {
+    set wiring [kowcompsizer::model::read_wiring $model_test::cases/extracted.spice]
+    lmap net [lsort [dict keys $wiring]] {format "%s %.3g" $net [expr {1e15 * [dict get $wiring $net]}]}
+} -result {{a 2.75} {b 0.45}}
+
+test model.wiring-garbled {a capacitor value that is not a number fails} -body {
+    model_test::fails {kowcompsizer::model::read_wiring $model_test::cases/garbled.spice} "*garbled.spice: capacitor value*"
+} -result failed
+
+test model.wiring-none {a netlist without capacitors fails} -body {
+    model_test::fails {kowcompsizer::model::read_wiring $model_test::cases/no_capacitors.spice} "*no capacitors"
+} -result failed
+
+test model.wiring-missing {a missing netlist fails} -body {
+    model_test::fails {kowcompsizer::model::read_wiring $model_test::cases/none.spice} "*no such extracted netlist"
+} -result failed
+
+test model.spice-numbers {SPICE suffixes are read, anything else is refused} -body {
+    lmap text {1.5f 2e-15 3meg 10k 4 1.5x-15 abc} {
+        set value [kowcompsizer::model::spice_number $text]
+        if {$value eq ""} {
+            set value refused
+        } else {
+            format %.4g $value
+        }
+    }
+} -result {1.5e-15 2e-15 3e+06 1e+04 4 refused refused}
+
+# Inputs
+
+test model.missing-table {a missing table fails, naming the file} -body {
+    set saved $kowcompsizer::lut::folder
+    set kowcompsizer::lut::folder [file join $model_test::work empty]
+    file mkdir $kowcompsizer::lut::folder
+    try {
+        model_test::fails {model_test::point tt 1.0} "*empty/nfet_01v8_lvt.tt.lut*"
+    } finally {
+        set kowcompsizer::lut::folder $saved
+        kowcompsizer::lut::forget
+    }
+} -result failed
+
+test model.bad-record {a record without the pair fails, naming the key} -body {
+    set channel [open $model_test::record r]
+    set text [read $channel]
+    close $channel
+    regsub {"pair": \{[^\}]*\},\n\s*} $text "" text
+    set path [file join $model_test::work no_pair.json]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    model_test::fails {kowcompsizer::model::predict -record $path -corners tt -scales 1.0} "*pair*"
+} -result failed
+
+test model.unknown-corner {a corner the tables do not have fails} -body {
+    model_test::fails {kowcompsizer::model::predict -corners nokit_hot -scales 1.0} "no table corner nokit_hot"
+} -result failed
+
+test model.json-nan {a figure that is not finite is refused in the JSON} -body {
+    model_test::fails {kowcompsizer::model::json_value NaN} "not a finite number*"
+} -result failed
+
+# Command
+
+test model.command {predict prints a table per scale and writes JSON that parses} -body {
+    set out [file join $model_test::work predict]
+    set status [catch {exec [info nameofexecutable] bin/kowcompsizer predict --out $out 2> [file join $model_test::work predict.err]} output]
+    set path [file join $out comparator_800k.json]
+    set parsed [exec python3 -c {
+import json, sys
+data = json.load(open(sys.argv[1]))
+corners = data["corners"]
+print(len(corners), sorted(corners["tt"]["points"]), len(corners["tt"]["points"]["1.0"]["devices"]))
+} $path]
+    set progress [llength [split [string trim [model_test::read_text $model_test::work/predict.err]] \n]]
+    list $status [regexp -all {(?n)^scale } $output] [llength [lindex [regexp -inline {(?n)^scale 1.0.*$} $output] 0]] $parsed $progress
+} -result {0 3 13 {11 ['0.8', '1.0', '1.2'] 34} 11}
+
+test model.command-bad-option {an unknown option is a usage error} -body {
+    catch {exec [info nameofexecutable] bin/kowcompsizer predict --nokit 1} message options
+    lindex [dict get $options -errorcode] 2
+} -result 2
+
+cleanupTests

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` runs the main job. It builds the lookup tables, prints the figures of the spec, plots the tables at tt, writes the views of the committed record, runs the layout script in Magic and runs the sign-off. `make test` builds the tables, prints the figures and plots the tables as its first three cases, runs our own tests, and then writes the views, draws the layout and runs the sign-off as three more cases. It must pass before a change goes in, and it is what CI runs (`.ci/run`).
+`make` runs the main job. It builds the lookup tables, prints the figures of the spec, plots the tables at tt, writes the views of the committed record, runs the layout script in Magic, runs the sign-off and then the prediction check on the sign-off's report. `make test` builds the tables, prints the figures and plots the tables as its first three cases, runs our own tests, and then writes the views, draws the layout, runs the sign-off, the prediction check and the energy study as five more cases. It must pass before a change goes in, and it is what CI runs (`.ci/run`).
 
 The sign-off is done by `signoff`, a tool that must be installed on the machine (it is not part of this repository). Only a run whose last line reads `SIGNOFF PASS` is signed off. Open items that are still allowed to fail are listed in `signoff/pending`, one row each, as a key followed by the reason.
 
@@ -29,7 +29,7 @@ The sign-off is done by `signoff`, a tool that must be installed on the machine 
 
 kowcompsizer and its tests are written in Tcl and run in plain tclsh. The sign-off runs the testbenches in ngspice and LVS in Netgen, and the layout is drawn in Magic. CI installs Tcl, tcllib, make, patch, python3 and gnuplot-nox with apt-get. The EDA tools, the PDK (under `$PDK_ROOT`) and `signoff` come with the machine, and CI only checks that they are there.
 
-The first cut of the design is explained in `doc/first_cut.md`, and the lookup tables in `doc/lookup_tables.md`. `make first-cut` runs the small decks in `doc/first_cut/` that check its hand calculation. The project's own table of design-review findings is `doc/design_review.rst`, and `doc/ci_budget.md` records what a CI run costs.
+The first cut of the design is explained in `doc/first_cut.md`, the lookup tables in `doc/lookup_tables.md`, and the latch model's energy by supply branch in `doc/energy.md`. `make first-cut` runs the small decks in `doc/first_cut/` that check its hand calculation. The project's own table of design-review findings is `doc/design_review.rst`, and `doc/ci_budget.md` records what a CI run costs.
 
 ## Lookup tables, figures and plots
 
@@ -38,6 +38,14 @@ The first cut of the design is explained in `doc/first_cut.md`, and the lookup t
 `kowcompsizer figures [SPEC]` (`make figures`) reads the spec dict `spec/comparator_800k.tcl` and the limits it names, and prints the LSB, the cycles per conversion and the conversion rates at 800 kHz and 200 kHz, with the reference paper's quoted rates beside them, followed by the limits and corners. It also writes the text to `build/figures/<cell>.txt`.
 
 `kowcompsizer plot` (`make plot`) draws gm/ID and ID/W against VGS for every channel length, one PNG each per device, into `build/plots/`. The options are `--corner`, `--vds`, `--vsb`, `--w`, `--tables` and `--out`.
+
+## Latch model and prediction check
+
+`kowcompsizer predict [--record FILE] [--wiring NETLIST] [--out FOLDER]` runs the latch model of `lib/kowcompsizer/model.tcl` on a sizing record at the 11 table corners and at 0.8, 1.0 and 1.2 of the nominal bias. It prints one table per bias scale (figures and energy branches against corners), the powered-down current and the area, with a progress line per corner on stderr, and writes `build/predict/<cell>.json`. `--wiring` adds the capacitance of each net of an extracted netlist, such as the sign-off's `build/signoff/comparator_800k/netlists/comparator_800k.spice`.
+
+`kowcompsizer check prediction [--devices] [--record FILE] [--jobs N]` (`make check`, after the sign-off) simulates what the model predicts. Every device is biased on its own at its predicted terminal voltages and `.op` at every table corner compares its id and gm. The whole cell is held at the frozen integration point and its tail current, tail node and pair VGS are compared, and the offset sigma is compared with the sign-off's 40 samples from `build/signoff/comparator_800k/report.json`. A figure more than 30 % off fails and is named. `--devices` runs only the device part. The check writes `build/check/prediction.md`, which also lists the decision time and energy against the sign-off's dynamic bench, with the extracted wiring, as information.
+
+`make energy-study` runs the dynamic bench on the schematic at tt and ff_hot, 0.8 and 1.2 of the bias, with each supply branch on its own 0 V meter, and compares each branch with the model (`build/energy/branches.md`, described in `doc/energy.md`).
 
 ## Views
 
@@ -57,4 +65,4 @@ Both options default to the values shown. A record with a missing or unknown key
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every `tests/*.test` file and prints each case with its result, ending with a line such as `250 passed, 0 failed`. With `--flow` it also runs `make lut`, `make figures` and `make plot` before the test files, and `make views`, `make layout` and the sign-off after them, as cases that keep their output in `build/test/`. A case listed in `signoff/pending` as `kowcompsizer:test:<case>` is a known miss. It is printed but not counted while it fails, and it fails the run once it passes, until its row is removed.
+`tclsh tests/all.tcl` runs every `tests/*.test` file and prints each case with its result, ending with a line such as `250 passed, 0 failed`. With `--flow` it also runs `make lut`, `make figures` and `make plot` before the test files, and `make views`, `make layout`, the sign-off, `make check` and `make energy-study` after them, as cases that keep their output in `build/test/`. A case listed in `signoff/pending` as `kowcompsizer:test:<case>` is a known miss. It is printed but not counted while it fails, and it fails the run once it passes, until its row is removed.

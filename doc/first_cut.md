@@ -18,7 +18,7 @@ A NAND of `clk` and `en` with an inverter makes `rst`, which is high only while 
 | inp, inn | input | differential input around 0.6 V |
 | outp, outn | output | rail-to-rail decision held until `clk` falls, `outp` high when `inp` is above `inn`, both low during reset |
 
-The mirror gate needs time to charge from zero. After power-up, or after `en` has been low for more than 1 ms, `en` must be high for at least 80 us before the first evaluate edge of a conversion (see the design review, case 2 of the second review).
+The mirror gate needs time to charge from zero. After power-up, or after `en` has been low for more than 100 us, `en` must be high for at least 80 us before the first evaluate edge of a conversion (see the design review, case 2 of the second review and row R5 of the review of the energy and budget changes).
 
 All devices are `sky130_fd_pr__nfet_01v8_lvt` or `sky130_fd_pr__pfet_01v8_lvt`. Width in the table is the width of one finger.
 
