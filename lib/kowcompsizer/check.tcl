@@ -587,14 +587,19 @@ proc kowcompsizer::check::si {value unit} {
 
 # The sign-off's report
 
-proc kowcompsizer::check::read_json {path} {
-    package require json
+proc kowcompsizer::check::read_file {path} {
     if {![file isfile $path]} {
         fail "$path is missing"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc kowcompsizer::check::read_json {path} {
+    package require json
+    set text [read_file $path]
     if {![json::validate $text] || [catch {json::json2dict $text} value] || [catch {dict size $value}]} {
         fail "$path: not valid JSON"
     }
@@ -659,12 +664,7 @@ proc kowcompsizer::check::signoff_offset {path {netlist ""}} {
 # only the worst value of each row.
 proc kowcompsizer::check::signoff_dynamic {path} {
     package require csv
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path]
     set lines [split [string trim $text] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "$path: header \"[lindex $lines 0]\", not row,where,value,unit,netlist"

@@ -485,8 +485,7 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
         }
         lassign [chain $tail_chain $nodes $vdd] tail_current nodes
         set half_current [expr {0.5 * $tail_current}]
-        foreach {side latch gate} {dip xlatch_np ln din xlatch_nn lp} {
-            set drain [expr {$side eq "dip" ? "lp" : "ln"}]
+        foreach {side latch drain} {dip xlatch_np lp din xlatch_nn ln} {
             dict set nodes $side [solve_net $side $latch $side [expr {$share * $half_current}] \
                 $nodes 0.0 [dict get $nodes $drain]]
         }
@@ -508,7 +507,18 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     set c_en [net_capacitance en $nodes $wiring]
 
     set pair [device xpair_p1 $nodes]
-    set gm_side [expr {4 * [dict get $pair gm]}]
+    set units [dict get $record devices pair units]
+    set gm_side [expr {$units * [dict get $pair gm]}]
+
+    # When the clock switch closes, the mirror drain steps from vss to the
+    # tail's level and lifts the held gate through the mirror's gate-drain
+    # capacitance. The diode takes microseconds to pull it back, so the lift
+    # lasts through the decision. It is kept as a detail and not yet applied
+    # to the timing, because the same edge also kicks the integration nodes
+    # up through the pair's channel, which the tables cannot give.
+    set stepping [dict merge $nodes [dict create tail_a 0.0 tail_b 0.0]]
+    set gate_lift [expr {[device_charge xmirror_tail cgd tail_b $stepping 0.0 [dict get $nodes tail_b]]
+        / [net_capacitance ibias $nodes $wiring]}]
 
     # Leakage onto a latch node that has fallen to vss, from its reset pfet
     # and its latch pfet, both off
@@ -538,10 +548,10 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
         dict set reset din $precharge
         set tail_reset [root [list apply {{nodes target volts} {
             dict set nodes tail $volts
-            expr {$target - 8 * [dict get [kowcompsizer::model::device xpair_p1 $nodes] gm]}
-        }} $reset [expr {$c_tail / $half_period}]] 0.0 $vcm 1e-6]
+            expr {$target - [dict get [kowcompsizer::model::device xpair_p1 $nodes] gm]}
+        }} $reset [expr {$c_tail / $half_period / (2 * $units)}]] 0.0 $vcm 1e-6]
         dict set reset tail $tail_reset
-        set draw [expr {4 * [dict get [device xpair_p1 $reset] id]}]
+        set draw [expr {$units * [dict get [device xpair_p1 $reset] id]}]
     }
 
     # Integration. When rst rises, the reset pfets give up their channel and
@@ -675,7 +685,7 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
         set q_dip [expr {$q_dip + 2 * [dict get [device xbuf_pp $dipping] id] * $dip_step / $dip_slope}]
     }
     set decided_time [expr {max(0.0, $half_period - $tdec)}]
-    lassign [settling $nodes $cut_level $end_level $c_winner $vcm $decided_time] q_settle
+    lassign [settling $nodes $cut_level $end_level $c_winner $units $decided_time] q_settle
     set q_leak [expr {$q_settle + $decided_time * [off_current xbuf_pp $held]
         + $half_period * ([off_current xbuf_pp $resting] + [off_current xbuf_pn $resting])}]
     dict set energy buffers [expr {$vdd * ($q_output + $q_crossover + $q_dip + $q_leak)
@@ -820,6 +830,7 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
         energy $energy \
         details [dict create \
             latch_threshold_v $threshold \
+            gate_lift_v $gate_lift \
             precharge_v $precharge \
             tail_reset_v $tail_reset \
             turn_on_v $turn_on \
@@ -863,7 +874,7 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
 # its integration node and its half of the pair, more and more slowly, while
 # its buffer nfet conducts against the pfet that holds the output high.
 # Returns the charge drawn through that buffer until clk falls.
-proc kowcompsizer::model::settling {nodes start end c_winner vcm duration} {
+proc kowcompsizer::model::settling {nodes start end c_winner units duration} {
     set state [dict merge $nodes [dict create ln $start din $start tail $end outn [dict get $nodes vdd]]]
     set level $start
     set time 0.0
@@ -876,7 +887,7 @@ proc kowcompsizer::model::settling {nodes start end c_winner vcm duration} {
         set through [dict get [device xbuf_nn $state] id]
         set charge [expr {$charge + $through * $step}]
         if {$level > $end} {
-            set drain [expr {4 * [dict get [device xpair_n1 $state] id]}]
+            set drain [expr {$units * [dict get [device xpair_n1 $state] id]}]
             set level [expr {max($end, $level - $drain * $step / $c_winner)}]
         }
         set time [expr {$time + $step}]

@@ -29,7 +29,7 @@ The sign-off is done by `signoff`, a tool that must be installed on the machine 
 
 kowcompsizer and its tests are written in Tcl and run in plain tclsh. The sign-off runs the testbenches in ngspice and LVS in Netgen, and the layout is drawn in Magic. CI installs Tcl, tcllib, make, patch, python3 and gnuplot-nox with apt-get. The EDA tools, the PDK (under `$PDK_ROOT`) and `signoff` come with the machine, and CI only checks that they are there.
 
-The first cut of the design is explained in `doc/first_cut.md`, the lookup tables in `doc/lookup_tables.md`, and the latch model's energy by supply branch in `doc/energy.md`. `make first-cut` runs the small decks in `doc/first_cut/` that check its hand calculation. The project's own table of design-review findings is `doc/design_review.rst`, and `doc/ci_budget.md` records what a CI run costs.
+The first cut of the design is explained in `doc/first_cut.md`, the lookup tables in `doc/lookup_tables.md`, the latch model in `doc/latch_model.md` and its energy by supply branch in `doc/energy.md`. `make first-cut` runs the small decks in `doc/first_cut/` that check its hand calculation. The project's own table of design-review findings is `doc/design_review.rst`, and `doc/ci_budget.md` records what a CI run costs.
 
 ## Lookup tables, figures and plots
 

@@ -4,21 +4,25 @@ A CI run must finish within 60 minutes on two cores. Loading the kit's models is
 
 ## Whole run on two cores
 
-`.ci/run` was run in a fresh clone of commit 43b4d79, with an empty HOME, pinned to two cores:
+`.ci/run` was run in a fresh clone of commit 7fc790f, with an empty HOME, pinned to two cores:
 
 ```
 git clone -q . ../main-ci && cd ../main-ci
 HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run
 ```
 
-It passed (`515 passed, 0 failed`, sign-off verdict OPEN with only pending rows open) in 14 min 46 s of wall time and 22.4 min of CPU.
+It passed (`651 passed, 0 failed`, sign-off verdict OPEN with only pending rows open) in 15 min 51 s of wall time and 25.4 min of CPU. The same run at commit 43b4d79, before the latch model and the prediction check, took 14 min 46 s and 22.4 min of CPU.
 
 | Part | ngspice processes | Wall time on two cores |
 |---|---|---|
-| lookup tables (`make lut`), 22 tables | 23, loading the kit's combined library | 2 min 10 s |
-| apt-get, unit tests (32 stand-in runs of the bench decks and 4 direct `.op` runs of the lookup tests), figures, plots, views and layout | 36 | |
-| sign-off: DRC, LVS, extraction, LEF, lock, rebuilt views, spec benches and faults | 85 on the extracted cell | |
-| total | 144 | 14 min 46 s |
+| lookup tables (`make lut`), 22 tables | 23, loading the kit's combined library | 2 min 10 s at 43b4d79 |
+| apt-get, unit tests (32 stand-in runs of the bench decks, 4 direct `.op` runs of the lookup tests, 2 runs of the prediction check's tests), figures, plots, views and layout | 38 | |
+| sign-off: DRC, LVS, extraction, LEF, lock, rebuilt views, spec benches and faults | 109 on the extracted cell and for the wrong-L fault | faults 345 s |
+| prediction check (`make check`), 11 corners and a version query | 12 | |
+| energy study (`make energy-study`), schematic | 4 | |
+| total | 186 | 15 min 51 s |
+
+The process counts of this run were taken from the run folders it left, on top of the 144 counted at 43b4d79. The wrong-L fault runs `kowcompsizer check prediction --devices` twice, on a clean copy and on the patched one, with 12 ngspice processes each, and the model runs in each at about 25 s of CPU.
 
 The parts of the sign-off were timed on two cores at commit e737672 (18 min 0 s in all then), and this run did not time them again:
 
@@ -50,4 +54,4 @@ Each figure is the CPU time of one ngspice process on the extracted cell, measur
 
 The offset search avoids `reset` and runs inside one transient, so a sample is a single process. Both transient benches miss the figures of the architecture's budget (section Sign-off and CI). The extracted netlist has 408 resistors, and Magic gives the body of every device its own node, joined to the others through the well and substrate resistance. In a scratch run, not kept in the repository, with the nodes of vss, vdd, ibias and the two tail nets merged by hand in the extracted netlist, an offset sample took 6.2 s, so most of the cost lies in that network. The sign-off's extraction is not ours to change, so the budget and the layout have to live with it. The misses are listed in `signoff/pending` as `kowcompsizer:ci-budget`.
 
-Today the run takes about 15 min on two cores against the 60 min limit. The architecture's budget adds about 18 min of CPU for the S-curve, kickback and adc benches, but at three times its cost per transient they would need about 50 min, so those benches will need shorter decks.
+The run at 7fc790f took about 16 min on two cores against the 60 min limit. The architecture's budget adds about 18 min of CPU for the S-curve, kickback and adc benches, but at three times its cost per transient they would need about 50 min, so those benches will need shorter decks.

@@ -70,7 +70,7 @@ The model is 3 % to 10 % low at every point. Of the ten points where the bench i
 
 ## What the model leaves out
 
-- **The mirror gate's lift at the `clk` edge.** When the clock switch closes, the mirror drain jumps from 0 V to the tail's level and pulls the held gate up through the mirror's gate-drain capacitance. In a scratch schematic run of one conversion, not kept in the repository, the gate rose from 0.323 V to 0.358 V at tt and from 0.239 V to 0.281 V at ff_hot, both at 0.8 of the bias, and fell back once the tail was cut. The tail current during integration is then well above the mirror's DC value, which the model uses, so the model's decision times run long: 0.70 to 1.24 of the bench without wiring and 1.00 to 1.78 with it (`build/check/prediction.md`). Decision time is information only in the prediction check.
+- **The mirror gate's lift at the `clk` edge.** When the clock switch closes, the mirror drain jumps from 0 V to the tail's level and pulls the held gate up through the mirror's gate-drain capacitance. In a scratch schematic run of one conversion, not kept in the repository, the gate rose from 0.323 V to 0.358 V at tt and from 0.239 V to 0.281 V at ff_hot, both at 0.8 of the bias, and fell back once the tail was cut. The model computes this lift from the tables (`gate_lift_v`, 36.6 mV and 42.0 mV, see `doc/latch_model.md`) but does not yet apply it. The tail current during integration is then well above the mirror's DC value, which the model uses, so the model's decision times run long: 0.70 to 1.24 of the bench without wiring and 1.00 to 1.78 with it (`build/check/prediction.md`). Decision time is information only in the prediction check.
 - **The pair's channel at the `clk` edge.** The same edge drops the tail node by about 0.14 V, the pair's channel grows, and its drain share lifts the integration nodes to 1.7 V (tt) and 2.1 V (ff_hot) before they discharge. That charge lengthens integration and goes through the tail, and the model counts it only in the reset branch's swing of the integration nodes.
 - **Overlap capacitance.** ngspice's `cgs` and `cgd`, which the tables store, hold only the intrinsic part. Miller charge through overlaps is missing everywhere, most visibly in the buffers.
 - **The pfet tables end at 0.3 V of body bias**, so the NOR's series pfet is taken with its source at vdd.
