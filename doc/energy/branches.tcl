@@ -15,15 +15,10 @@ namespace eval branches {
         design/comparator_800k/comparator_800k.spice
     }
 
-    # pfets metered together, each group on its own 0 V source from vdd
-    variable groups {
-        buffers      {xbuf_pp xbuf_pn}
-        reset        {xreset_lp xreset_ln}
-        clock_gating {xnand_p1 xnand_p2 xrst_p}
-        latch        {xlatch_pp xlatch_pn}
-        nor          {xnor_p1 xnor_p2}
-    }
-    variable rows {buffers reset clock_gating latch nor bias inputs}
+    # pfets metered together, each group on its own 0 V source from vdd,
+    # taken from the model's branches after the package is loaded
+    variable groups
+    variable rows
 
     # Sum of the branches against the bench's total, and the model against the measurement
     variable agreement 0.01
@@ -33,6 +28,10 @@ namespace eval branches {
 set auto_path [linsert $auto_path 0 [file join $branches::root lib]]
 package require kowcompsizer
 package require json::write
+set branches::rows [dict keys $kowcompsizer::model::branches]
+set branches::groups [dict filter $kowcompsizer::model::branches script {branch devices} {
+    expr {[llength $devices] > 0}
+}]
 source [file join $branches::root benches dynamic_figures.tcl]
 
 proc branches::fail {message} {
