@@ -340,8 +340,8 @@ proc kowcompsizer::model::net_capacitance {net nodes wiring} {
 
 # Charge that nets moving together take from one voltage to another,
 # through every device terminal on them and their wiring, with the other nets
-# held. Nets that move together see a device between them only through its
-# other terminals, so its channel is not counted twice.
+# held. A device between two such nets counts on both, and its drain and
+# source capacitances then add up to its channel's charge.
 proc kowcompsizer::model::swing_charge {nets nodes low high wiring} {
     set steps 12
     set step [expr {($high - $low) / $steps}]
