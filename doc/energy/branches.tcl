@@ -42,12 +42,7 @@ proc branches::read_text {path} {
     if {![file isfile $path]} {
         fail "$path: file not found"
     }
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
+    kowcompsizer::read_text $path
 }
 
 proc branches::write_text {path text} {

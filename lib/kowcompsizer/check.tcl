@@ -591,10 +591,7 @@ proc kowcompsizer::check::read_file {path} {
     if {![file isfile $path]} {
         fail "$path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    kowcompsizer::read_text $path
 }
 
 proc kowcompsizer::check::read_json {path} {

@@ -80,6 +80,16 @@ proc kowcompsizer::views_command {arguments} {
     return 0
 }
 
+# Whole text of a file that the caller has found
+proc kowcompsizer::read_text {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
 # Options given as --name value over their defaults
 proc kowcompsizer::options {arguments defaults} {
     set options $defaults

@@ -992,9 +992,7 @@ proc kowcompsizer::model::read_wiring {path} {
     if {![file isfile $path]} {
         fail "$path: no such extracted netlist"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [kowcompsizer::read_text $path]
     set wiring [dict create]
     set grounds {0 vss gnd vdd}
     set found 0

@@ -18,7 +18,7 @@ Each charge is taken over the swing of its node, by summing the tables' capacita
 
 `make energy-study` runs `doc/energy/branches.tcl`. It builds the dynamic bench as the sign-off runs it on the schematic, with every pfet group of the cell on its own 0 V source from vdd, and integrates each meter over the bench's window. The sum of the meters equals the bench's own energy figure to 2e-6 fJ at every point, and the same runs without meters (`signoff sim signoff/comparator_800k.toml dynamic --schematic`) gave the same totals to 0.07 %. Each run costs about 2.5 s of CPU.
 
-The table below is from `make energy-study` run here on the tree of the commit that added this file. Each cell gives the meter, the model and the model's error, (predicted - measured) / measured, in fJ per decision. The model is run without wiring, because the study simulates the schematic.
+The table below is from `make energy-study` in the CI run of commit 16cffd9 (`.ci/run` on a fresh clone, 2026-12-23, `build/energy/branches.md`), which printed the same figures as the run here on the tree of commit 7fc790f. Each cell gives the meter, the model and the model's error, (predicted - measured) / measured, in fJ per decision. The model is run without wiring, because the study simulates the schematic.
 
 | Branch | tt, 0.8 | tt, 1.2 | ff_hot, 0.8 | ff_hot, 1.2 |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ These three misses are listed as `kowcompsizer:energy-branches` in `signoff/pend
 
 ## Total against the dynamic bench
 
-The sign-off measures energy on the extracted cell, so the model is compared there with the wiring capacitance of each net read from the sign-off's extracted netlist (`kowcompsizer predict --wiring FILE`, and `kowcompsizer check prediction`, which does this on its own). The sign-off figures are from `signoff run signoff/comparator_800k.toml` run here on the tree of commit 72d4741, whose layout is the one of 79c1387. The predictions are from `make check` on the tree of the commit that added this file. The ratio is predicted over simulated.
+The sign-off measures energy on the extracted cell, so the model is compared there with the wiring capacitance of each net read from the sign-off's extracted netlist (`kowcompsizer predict --wiring FILE`, and `kowcompsizer check prediction`, which does this on its own). The figures are from the CI run of commit 16cffd9 (`.ci/run` on a fresh clone, 2026-12-23): the sign-off's dynamic bench from its `spec/values.csv`, and the predictions from `make check` in `build/check/prediction.md`. The layout is still the one of 79c1387, and the sign-off run here at 72d4741 gave the same bench figures. The ratio is predicted over simulated.
 
 | Corner | Bias | Model (fJ) | Dynamic bench (fJ) | Ratio |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ The model is 3 % to 10 % low at every point. Of the ten points where the bench i
 
 ## What the model leaves out
 
-- **The mirror gate's lift at the `clk` edge.** When the clock switch closes, the mirror drain jumps from 0 V to the tail's level and pulls the held gate up through the mirror's gate-drain capacitance. In a scratch schematic run of one conversion, not kept in the repository, the gate rose from 0.323 V to 0.358 V at tt and from 0.239 V to 0.281 V at ff_hot, both at 0.8 of the bias, and fell back once the tail was cut. The model computes this lift from the tables (`gate_lift_v`, 36.6 mV and 42.0 mV, see `doc/latch_model.md`) but does not yet apply it. The tail current during integration is then well above the mirror's DC value, which the model uses, so the model's decision times run long: 0.70 to 1.24 of the bench without wiring and 1.00 to 1.78 with it (`build/check/prediction.md`). Decision time is information only in the prediction check.
+- **The mirror gate's lift at the `clk` edge.** When the clock switch closes, the mirror drain jumps from 0 V to the tail's level and pulls the held gate up through the mirror's gate-drain capacitance. In a scratch schematic run of one conversion, not kept in the repository, the gate rose from 0.323 V to 0.358 V at tt and from 0.239 V to 0.281 V at ff_hot, both at 0.8 of the bias, and fell back once the tail was cut. The model computes this lift from the tables (`gate_lift_v`, 36.6 mV and 42.0 mV, see `doc/latch_model.md`) but does not yet apply it. The tail current during integration is then well above the mirror's DC value, which the model uses, so the model's decision times run long: 1.00 to 1.78 of the bench with wiring (the same CI run of 16cffd9) and 0.70 to 1.24 without it (`kowcompsizer predict` here on the tree of 7fc790f). Decision time is information only in the prediction check.
 - **The pair's channel at the `clk` edge.** The same edge drops the tail node by about 0.14 V, the pair's channel grows, and its drain share lifts the integration nodes to 1.7 V (tt) and 2.1 V (ff_hot) before they discharge. That charge lengthens integration and goes through the tail, and the model counts it only in the reset branch's swing of the integration nodes.
 - **Overlap capacitance.** ngspice's `cgs` and `cgd`, which the tables store, hold only the intrinsic part. Miller charge through overlaps is missing everywhere, most visibly in the buffers.
 - **The pfet tables end at 0.3 V of body bias**, so the NOR's series pfet is taken with its source at vdd.

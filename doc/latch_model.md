@@ -25,7 +25,7 @@ The end of reset sets the starting levels. The tail node and each integration no
 
 ## Comparisons
 
-Each kind of figure is compared once with a second simulation or a hand calculation.
+Each kind of figure is compared once with a second simulation or a hand calculation. The check, energy, offset and decision-time figures are from the CI run of commit 16cffd9 (`.ci/run` on a fresh clone, 2026-12-23, its `build/check/prediction.md` and `build/energy/branches.md`). The powered-down current, leakage, gain and the reset levels are from `kowcompsizer predict` run here on the tree of the commit that added this sentence, against the sign-off figures of that same CI run.
 
 | Figure | Compared with | Result |
 |---|---|---|
