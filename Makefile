@@ -6,13 +6,20 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS = build/gds/comparator_800k.gds
 LEF = build/views/comparator_800k/comparator_800k.lef
 
-.PHONY: all lut views figures plot layout signoff check test first-cut energy-study clean
+JOBS ?= $(shell nproc)
 
-all: lut figures plot views layout signoff check
+.PHONY: all lut size views figures plot layout signoff check gate-step test first-cut energy-study clean
+
+all: lut figures plot size views layout signoff check
 
 # Tables are rebuilt only where their header no longer matches the kit
 lut:
 	$(TCLSH) bin/kowcompsizer lut
+
+# The sizer writes its record under build/views, beside the views built from
+# the committed one, and the sign-off compares the two
+size:
+	$(TCLSH) bin/kowcompsizer size --jobs $(JOBS)
 
 views:
 	$(TCLSH) bin/kowcompsizer views
@@ -37,6 +44,12 @@ signoff:
 # The prediction check reads the sign-off's report, so it comes after it
 check: views
 	$(TCLSH) bin/kowcompsizer check prediction
+
+# The held mirror gate at every evaluate edge, from the sign-off's dynamic runs
+# at tt, ff_hot, ss_cold and sf_cold
+GATE_RUNS = $(foreach corner,tt ff_hot ss_cold sf_cold,$(foreach scale,0.8 1.2,build/signoff/comparator_800k/spec/dynamic/$(corner)_ibias_scale_$(scale)))
+gate-step:
+	$(TCLSH) doc/startup/gate_step.tcl $(GATE_RUNS)
 
 test:
 	$(TCLSH) tests/all.tcl --flow

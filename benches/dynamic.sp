@@ -3,7 +3,13 @@
 .param tedge=2n
 
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+* The controller holds clk low while en is low, so the sample periods have
+* no clk pulse.
+vclkfree clkfree 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+vgate gate 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+tedge} 1 {9.25*tclk} 1 {9.25*tclk+tedge} 0
++ {10.25*tclk} 0 {10.25*tclk+tedge} 1 {18.25*tclk} 1 {18.25*tclk+tedge} 0)
+bclk clkdrive 0 v = v(clkfree)*v(gate)
+vclk clk clkdrive 0
 
 * The run starts at the end of a conversion, so the operating point holds the
 * mirror gate where a running ADC leaves it. en is low for each sample period

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the faults that the design review of the architecture found before design started, of the cases from the second review of the architecture, and of the review of the energy and budget changes. Each row gives the failing case, how severe it is, what was done about it, and the run or test that covers it. A row whose test belongs to a later issue says so. "Sign-off run" means ``signoff run signoff/comparator_800k.toml`` on the extracted layout, as CI runs it.
+This is the project's own table of the faults that the design review of the architecture found before design started, of the cases from the second review of the architecture, of the review of the energy and budget changes, and of the review of the sized comparator with its new topology. Each row gives the failing case, how severe it is, what was done about it, and the run or test that covers it. A row whose test belongs to a later issue says so. "Sign-off run" means ``signoff run signoff/comparator_800k.toml`` on the extracted layout, as CI runs it.
 
 Findings of the first review
 ----------------------------
@@ -115,12 +115,12 @@ Review of the energy and budget changes
      - With the clock switch at the mirror's source, the source steps at every evaluate edge and drags the held gate through the mirror's gate-source capacitance, so the first decisions of a conversion were lost and energy at ff_hot rose to 314 fJ.
      - high
      - The clock and cut switches stay at the mirror's drain. The ``en`` switch at the source moves only at the start and end of a conversion. A drain-side switch still lifts the gate a little: in a scratch schematic run the gate rose by 35 mV at tt and 42 mV at ff_hot when the clock switch closed (``doc/energy.md``).
-     - The sizer issue: the gate's step and the first decision at tt, ff_hot, ss_cold and sf_cold for the chosen mirror.
+     - ``doc/startup/gate_step.tcl`` on the sign-off's dynamic runs at tt, ff_hot, ss_cold and sf_cold: the gate's step at every evaluate edge and the first decision after ``en`` rises, in ``doc/sizing.md``. The sizer never offers a switch at the mirror's source.
    * - R2
      - No mirror change closes the energy gap, because most of the tail charge is discharge that every decision needs.
      - high
      - The latch model counts the tail charge as the swings of the switched nodes and splits its energy by supply branch. A study deck puts a 0 V meter on each branch.
-     - ``make energy-study`` and ``doc/energy.md``: at tt every branch is within 20 % of its meter, at ff_hot the buffers (-21 % at 0.8 of the bias) and the latch pfets (-27 %, -31 %) are not, and the misses are listed as ``kowcompsizer:energy-branches``. The model's total against the dynamic bench at all 18 points is in ``doc/energy.md``. Branches before and after sizing come with the sizer.
+     - ``make energy-study`` and ``doc/energy.md``: at tt every branch is within 20 % of its meter, at ff_hot the buffers (-21 % at 0.8 of the bias) and the latch pfets (-27 %, -31 %) are not, and the misses are listed as ``kowcompsizer:energy-branches``. The model's total against the dynamic bench at all 18 points is in ``doc/energy.md``. The branches of the first cut and of the sized cell at tt and ff_hot, and the energy at all 18 points before and after sizing, are in ``doc/energy.md``.
    * - R3
      - The S-curve, kickback and adc benches cannot fit the CI budget at their planned decision counts on the extracted cell.
      - high
@@ -129,10 +129,72 @@ Review of the energy and budget changes
    * - R4
      - The tail cut by series switches on the latch nodes saves 6 fJ but costs about 2 fJ per fF of latch-node load, and 0.5 fF of asymmetry gave 0.75 mV of offset.
      - medium
-     - Not built here. The present cell keeps the NOR cut. If the sizer takes the latch-node cut, the devices sit on the axis as two half stacks of swapped order and the extracted ``lp`` and ``ln`` must differ by less than 0.1 fF.
-     - The sizer issue: ``offset --samples 0`` at every corner and the extracted ``lp`` and ``ln`` capacitances.
+     - The sizer took the latch-node cut. The four devices sit on the axis above the latch as two half stacks of swapped order, mirror images with ``lp`` and ``ln`` swapped, and the low-swing tail nets are routed to them.
+     - ``signoff sim signoff/comparator_800k.toml offset --samples 0`` on the extracted sized cell at every corner, and the wiring of ``lp`` and ``ln`` read from the sign-off's extracted netlist, both in ``doc/sizing.md``.
    * - R5
      - The warm-up threshold of 1 ms let the gate droop 18 mV to 27 mV at the hot corners, and the first decision took almost twice as long.
      - medium
-     - The warm-up rule now applies after any idle longer than 100 us (``doc/first_cut.md``, the ``kowcompsizer:controller`` row of ``signoff/pending``). The latch model has no start-up row yet.
-     - The sizer issue: a dynamic-bench case that idles just under 100 us at sf_hot and ff_hot, and the start-up row of the model. The controller issue.
+     - The warm-up rule now applies after any idle longer than 100 us (port table of ``doc/sizing.md``, the ``kowcompsizer:controller`` row of ``signoff/pending``). The latch model predicts the held gate's droop over 100 us, and the sizer holds it within 1 % of the gate voltage at every corner.
+     - Sign-off run: the idle bench (``benches/idle.sp``, 99 us with ``en`` and ``clk`` low before the judged conversion) and its row ``decision_time_after_idle`` at sf_hot and ff_hot. ``tests/model.test``, case ``model.startup-hand``. The controller issue.
+
+Review of the sized comparator
+------------------------------
+
+The latch-node cut and the clock gated by the controller change the architecture, so the sized cell was reviewed once by a reviewer who had no part in it and got only the specification and the changed netlist, with the brief to break it with concrete cases. The reviewer ran about 200 schematic simulations at a candidate of the sizes (bias 5 nA and 6 nA). Its decks stayed in a scratch folder and are not in the repository, so the figures below name the review runs only where no run of the project covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - S1
+     - ``clk`` high while ``en`` is low. Nothing holds the latch in reset any more, so it decides on the tail's charge. A free-running ``clk`` in the sample period cost 196 fJ instead of 90 fJ in that period at ff_hot and put the energy row over 200 fJ on the schematic (208.9 fJ at ff_hot and 0.8 of the bias). A ``clk`` stuck high through a 100 us idle drew 168 nA on average at ff_hot and left the outputs between the rails for microseconds.
+     - medium
+     - The port table requires ``clk`` low whenever ``en`` is low, and the controller must hold it so (``kowcompsizer:controller`` row). Two ``en``-gated pull-up pfets on the latch nodes made the cell safe against a stuck ``clk`` for 1.2 fJ to 1.9 fJ in the review runs. They were not added, because the rule is the controller's and the energy row is already over its limit.
+     - Sign-off run: the dynamic bench holds ``clk`` low in every sample period. The controller issue: an assertion in its testbench.
+   * - S2
+     - The benches include ``design/comparator_800k/bench.param``, which in the reviewed tree still held the first cut's 5 nA, so schematic runs paired the new netlist with the old bias.
+     - medium
+     - The committed views are rebuilt with the record. The sign-off's ``rebuilt`` check fails whenever they differ.
+     - Sign-off run, ``rebuilt``.
+   * - S3
+     - The energy margin on the schematic (7.8 fJ at ff_hot) cannot take the wiring of the extraction.
+     - medium
+     - Confirmed after extraction: the sized cell draws up to 221 fJ at ff_hot. The row stays open with three recorded attempts in ``doc/energy.md``.
+     - Sign-off run, energy row.
+   * - S4
+     - The held-low latch node rests at 0.25 V to 0.35 V, so the buffer nfet under it conducts through the hold (10.3 nA, 6.8 fJ per decision at sf_hot).
+     - low
+     - The model's buffer branch already counts this current until ``clk`` falls (``settling`` in ``lib/kowcompsizer/model.tcl``).
+     - ``make energy-study``: buffers within 10 % of the meter at ff_hot.
+   * - S5
+     - A 3 ns low glitch on ``clk`` 300 ns into evaluate flips the held decision at ff_hot, fs_hot and tt (the first cut flipped on 1 ns).
+     - low
+     - The port table requires ``clk`` to come glitch-free from a flop or a clock-gating cell.
+     - The controller issue.
+   * - S6
+     - The winning output leaves 0.9 vdd 2.6 ns after ``clk`` falls at ff_hot (2.7 ns at fs_hot), against 3.3 ns in the first cut.
+     - low
+     - The port table gives 2.5 ns as the output's hold after ``clk`` falls, for the controller's capture path.
+     - The controller issue.
+   * - S7
+     - 1 fF on ``dip`` alone gives 0.94 mV of offset at tt and 1.16 mV at ff_hot, and the 0.1 fF rule covered only ``lp`` and ``ln``.
+     - low
+     - The extracted ``dip`` and ``din`` are held to the same 0.1 fF as ``lp`` and ``ln``.
+     - The wiring of ``dip`` and ``din`` from the sign-off's extracted netlist, in ``doc/sizing.md``.
+   * - S8
+     - The offset bench's 5 ns step limit read -0.148 mV at ff_hot without mismatch on the schematic, where 2 ns read -0.047 mV.
+     - low
+     - On the extracted sized cell the bench reads -0.047 mV at ff_hot with 5 ns, the same as the 2 ns schematic figure. The bench's last step is 0.05 mV, so that is its resolution.
+     - ``signoff sim ... offset --samples 0`` on the extracted cell at every corner (``doc/sizing.md``).
+   * - S9
+     - The dynamic bench stops on "Timestep too small" with 10 ns ``clk`` edges, where a ``clk`` fall meets the breakpoints of ``vid`` and ``en``.
+     - low
+     - None. The bench runs with 2 ns edges, and 10 ns and 20 ns edges changed the decision time by 0.6 ns to 3.4 ns and the energy not at all in the review runs.
+     - None in the repository.
+
+The reviewer found sound: the hold of the decision until ``clk`` falls at ff_hot, fs_hot and sf_hot (winner at or above 1.245 V, loser at or below 32 uV), the powered-down current at every corner (0.017 nA to 3.31 nA), the offset without mismatch (under 0.2 uV from a 3 uV search at every corner, no hysteresis), 0.1 fF on one latch node (56 uV to 100 uV, 0.5 fF gave up to 488 uV), the first decision after one period and after 98.75 us idle at ff_hot, sf_hot and ss_cold, inputs down to 1 nV, 10 ns and 20 ns ``clk`` edges, and kickback unchanged from the first cut (9.9 mV to 11.9 mV onto 500 fF, against the 1 mV stretch row).

@@ -7,6 +7,27 @@ snap internal
 set gds_file build/gds/$cell.gds
 set lef_file build/views/$cell/$cell.lef
 
+# Topology
+foreach {option drawn} {tail_cut latch clock controller} {
+    if {![dict exists $topology $option]} {
+        error "layout/comparator.tcl: the record's topology has no $option option"
+    }
+    if {[dict get $topology $option] ne $drawn} {
+        error "layout/comparator.tcl draws topology option $option $drawn only, not $option [dict get $topology $option]"
+    }
+}
+foreach option [dict keys $topology] {
+    if {$option ni {tail_cut clock}} {
+        error "layout/comparator.tcl does not draw topology option $option"
+    }
+}
+
+# Device groups
+dict for {name terminals} $instances {
+    if {![dict exists $devices [dict get $terminals group]]} {
+        error "layout/comparator.tcl: $name is of group [dict get $terminals group], which has no sizes"
+    }
+}
 foreach group [dict keys $devices] {
     if {$group ni {pair mirror_tail} && [dict get $devices $group nf] != 1} {
         error "layout/comparator.tcl draws $group with one finger only"
@@ -101,8 +122,16 @@ proc via3 {x y {m3 {}} {m4 {}}} {
 # or 0.32 um (pfet) beyond the channel edge. Every device is drawn with
 # local interconnect only, and the script adds each contact it needs, so
 # that the resistance network of the extraction stays small.
+#
+# Each device named in the record's instance list is drawn under that name
+# with the type and sizes of its group. A device drawn in parts names its
+# instance with -of, and a dummy names its group with -dummy. A device
+# drawn with -turned 1 is turned a quarter, so that its channel runs along
+# y with the contact strips above and below it and its top gate contact
+# on the east side.
 
 set geometry [dict create]
+set drawn [dict create]
 
 proc size {group key} {
     global devices
@@ -118,11 +147,38 @@ proc diffusion_length {group {fingers {}}} {
     return [expr {$fingers * ([size $group l] + 0.29) + 0.29}]
 }
 
-proc device {instance kind group x y {contacts {topc 1 botc 0}} {fingers {}}} {
-    global cell geometry
+proc device {instance x y {contacts {topc 1 botc 0}} args} {
+    global cell geometry drawn instances
+    set options [dict merge {-of {} -dummy {} -fingers {} -turned 0} $args]
+    set listed [dict get $options -of]
+    if {[dict get $options -dummy] ne ""} {
+        set group [dict get $options -dummy]
+        set type nfet
+    } else {
+        if {$listed eq ""} {
+            set listed $instance
+            if {[dict exists $drawn $listed]} {
+                error "layout/comparator.tcl draws $listed twice"
+            }
+        }
+        if {![dict exists $instances $listed]} {
+            error "layout/comparator.tcl draws $listed, which the record's instance list does not hold"
+        }
+        set group [dict get $instances $listed group]
+        set type [dict get $instances $listed type]
+    }
+    set kind [string index $type 0]
     set w [size $group w]
     set l [size $group l]
+    set fingers [dict get $options -fingers]
     if {$fingers eq ""} {set fingers [size $group nf]}
+    if {$listed ne ""} {
+        dict lappend drawn $listed $fingers
+    }
+    set turned [dict get $options -turned]
+    if {$turned && ($fingers != 1 || $kind ne "n" || $contacts ne {topc 1 botc 0})} {
+        error "$instance: only a one-finger nfet with its top gate contact is drawn turned"
+    }
     set name [magic::gencell_makecell sky130::sky130_fd_pr__${kind}fet_01v8_lvt \
         w $w l $l nf $fingers guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 {*}$contacts]
 
@@ -136,15 +192,29 @@ proc device {instance kind group x y {contacts {topc 1 botc 0}} {fingers {}}} {
     }
 
     load $cell
-    set origin_x [expr {[grid $x] - ($x1 + $x2) / 2}]
-    set origin_y [expr {[grid $y] - ($y1 + $y2) / 2}]
     set x [expr {[grid $x] * 0.005}]
     set y [expr {[grid $y] * 0.005}]
-    box values $origin_x $origin_y $origin_x $origin_y
-    getcell $name child 0 0 parent $origin_x $origin_y
+    if {$turned} {
+        box values [grid $x] [grid $y] [grid $x] [grid $y]
+        getcell $name 90 child [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] parent [grid $x] [grid $y]
+    } else {
+        set origin_x [expr {[grid $x] - ($x1 + $x2) / 2}]
+        set origin_y [expr {[grid $y] - ($y1 + $y2) / 2}]
+        box values $origin_x $origin_y $origin_x $origin_y
+        getcell $name child 0 0 parent $origin_x $origin_y
+    }
     identify $instance
     select clear
 
+    set reach [expr {$w / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
+    if {$turned} {
+        set strip [expr {$l / 2.0 + 0.145}]
+        dict set geometry $instance [dict create x $x y $y w $w l $l \
+            strips [list [expr {$y - $strip}] [expr {$y + $strip}]] \
+            pad [expr {$x + $reach}] \
+            low [expr {$y - $l / 2.0 - 0.29}] high [expr {$y + $l / 2.0 + 0.29}]]
+        return
+    }
     set pitch [expr {$l + 0.29}]
     set left [expr {$x - ($fingers * $l + ($fingers - 1) * 0.29) / 2.0}]
     set columns {}
@@ -155,7 +225,6 @@ proc device {instance kind group x y {contacts {topc 1 botc 0}} {fingers {}}} {
     for {set k 0} {$k < $fingers} {incr k} {
         lappend gates [on_grid [expr {$left + $l / 2.0 + $k * $pitch}]]
     }
-    set reach [expr {$w / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
     dict set geometry $instance [dict create x $x y $y w $w l $l columns $columns gates $gates \
         top [expr {$y + $reach}] bottom [expr {$y - $reach}] \
         high [expr {$y + $w / 2.0}] low [expr {$y - $w / 2.0}] \
@@ -175,6 +244,16 @@ proc gate_x {instance {index 0}} {
     return [lindex [info_of $instance gates] $index]
 }
 
+# Column of a one-finger device on the side away from the axis, or
+# towards it
+proc outer_index {side} {
+    return [expr {$side < 0 ? 0 : 1}]
+}
+
+proc inner_index {side} {
+    return [expr {$side < 0 ? 1 : 0}]
+}
+
 # A contact column of local interconnect stops 0.02 um past the channel.
 # Extending it on the side of a gate contact would break the li spacing.
 proc column_to {instance index y} {
@@ -190,13 +269,19 @@ proc column_to {instance index y} {
 # Each ring segment is drawn by its own call, as a strip of tap under a
 # met1 rail with contacts at the given points only. Every contact is a
 # node of the resistance network, so there are few of them, and those of
-# an unrailed segment reach the tap but not the rail.
+# an unrailed segment reach the tap but not the rail. A horizontal rail
+# can leave an opening of the given half width about the axis.
 
-proc tap_segment {kind x1 y1 x2 y2 positions {railed 1}} {
+proc tap_segment {kind x1 y1 x2 y2 positions {railed 1} {opening 0}} {
     set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
     set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
     rect $diffusion $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
+    if {$opening > 0} {
+        rect m1 $x1 $y1 -$opening $y2
+        rect m1 $opening $y1 $x2 $y2
+    } else {
+        rect m1 $x1 $y1 $x2 $y2
+    }
     set horizontal [expr {abs($x2 - $x1) > abs($y2 - $y1)}]
     foreach along $positions {
         if {$horizontal} {
@@ -220,13 +305,31 @@ box values 0 0 0 0
 # The two halves are mirror images about x = 0, with the p side (lp, outp,
 # dip as the latch source) on the left. The pair itself is symmetric under
 # a half turn about its centre, which maps A onto B. Its drains face
-# outwards and its sources face the centre gap, which is wide enough for
-# the dip and din lines and the go and rst lines to run over field.
+# outwards and its sources face the centre gap, which holds the dip and
+# din lines either side of the tail and tail_b lines on the axis.
 
 set tap 0.41
 set unit_gap 0.3
-set centre_gap 2.9
-set lane 1.0
+
+# The latch nfets take dip and din at -lane and lane. The lane is pushed
+# out when the clock switch between them is wide, when the gate tracks of
+# the cut devices would reach the latch drains, or when a long latch pfet
+# would reach the axis.
+set cut_pitch [expr {[size switch_cut l] + 0.29}]
+set lane [on_grid [expr {max(1.0, [size switch_clk w] / 2.0 + 0.75, \
+    1.5 * $cut_pitch + 0.9 - 2 * [offset_of latch_n], \
+    0.6 + 2 * [offset_of latch_p] - 2 * [offset_of latch_n])}]]
+set centre_gap [on_grid [expr {max(2.9, 2 * $lane + 0.9)}]]
+if {[offset_of latch_n] < 0.35} {
+    error "layout/comparator.tcl needs latch_n of L 0.41 um or more, so that the latch drain clears the gate vias beside it"
+}
+
+# Latch nfets of L 0.5 um and 0.75 um under latch pfets of L 1 um failed
+# the met3 spacing where the cross-coupled gate line steps across, so
+# shorter latch nfets are refused.
+if {[size latch_n l] < 1.0} {
+    error "layout/comparator.tcl needs latch_n of L 1 um or more, so that the cross-coupled gate line keeps the met3 spacing"
+}
 
 set pair_length [diffusion_length pair]
 set pair_pitch [expr {$pair_length + $unit_gap}]
@@ -239,38 +342,19 @@ proc unit_x {position} {
     return [on_grid [expr {$side * ($centre_gap / 2.0 + $pair_length / 2.0 + $step * $pair_pitch)}]]
 }
 
-# The input links run over the dummies, clear of the ring and the en line
+# The input links run over the dummies, clear of the ring
 set dummy_outer [expr {[unit_x 5] + $pair_length / 2.0}]
 set link_x [unit_x 5]
-set inner_half [on_grid [expr {$dummy_outer + 0.4}]]
+
+# The ring moves out when the mirror's lower row and the bias switches
+# east of it need more room than the pair
+set mirror_row [expr {[diffusion_length mirror_tail [expr {([size mirror_tail nf] + 1) / 2}]] \
+    + max([diffusion_length switch_tail_en], [diffusion_length mirror_diode] + [size switch_diode_en l] + 0.29)}]
+set inner_half [expr {max([on_grid [expr {$dummy_outer + 0.4}]], \
+    ceil(($mirror_row + 1.9) / 2.0 / 0.005 - 1e-6) * 0.005)}]
 set half_width [expr {$inner_half + $tap}]
 set edge [expr {-$half_width}]
 set ring_x [expr {$inner_half + $tap / 2.0}]
-
-# Row plan, from the bottom
-
-set mirror_w [size mirror_tail w]
-set y_mirror_lower [on_grid [expr {$tap + 0.525 + $mirror_w / 2.0}]]
-set y_mirror_upper [on_grid [expr {$y_mirror_lower + $mirror_w + 1.1}]]
-set y_comb_lower [expr {$y_mirror_lower - $mirror_w / 2.0 - 0.275}]
-set y_comb_upper [expr {$y_mirror_upper + $mirror_w / 2.0 + 0.275}]
-
-# Switch stack under the pair, the clk switch on the left and the cut
-# switch on the right, sharing tail_a on the axis
-set y_stack [on_grid [expr {$y_comb_upper + 0.085 + 0.17 + 0.085 + 0.6}]]
-set y_go_jog [expr {$y_stack + 0.9}]
-set y_rst_jog [expr {$y_go_jog + 0.72}]
-
-set pair_w [size pair w]
-set y_gate_lower [on_grid [expr {$y_rst_jog + 0.6}]]
-set y_pair_lower [expr {$y_gate_lower + $pair_w / 2.0 + 0.275}]
-set y_centre [expr {$y_pair_lower + $pair_w / 2.0 + 0.75}]
-set y_pair_upper [expr {$y_centre + 0.75 + $pair_w / 2.0}]
-set y_gate_upper [expr {$y_pair_upper + $pair_w / 2.0 + 0.275}]
-set spread 0.4
-set y_dip [expr {$y_centre + $spread}]
-set y_din [expr {$y_centre - $spread}]
-set y_extension 0.5
 
 # Mirror
 # Fingers alternate tail_b and tail_s columns, even columns being tail_b.
@@ -280,14 +364,29 @@ set y_extension 0.5
 # upper row. The upper row starts at the same column as the lower one, so
 # each of its fingers sits over a finger of the lower row, and the
 # resistance extraction merges the nodes of the two fingers that share
-# an x coordinate.
+# an x coordinate. The mirror moves west when the bias switches and the
+# diode east of it would not fit.
+
+set mirror_w [size mirror_tail w]
+set lower_w [expr {max($mirror_w, [size switch_tail_en w])}]
+set y_mirror_lower [on_grid [expr {$tap + 0.525 + $lower_w / 2.0}]]
+set y_mirror_upper [on_grid [expr {$y_mirror_lower + ($lower_w + $mirror_w) / 2.0 + 1.1}]]
+set y_comb_lower [expr {$y_mirror_lower - $mirror_w / 2.0 - 0.275}]
+set y_comb_upper [expr {$y_mirror_upper + $mirror_w / 2.0 + 0.275}]
 
 set mirror_nf [size mirror_tail nf]
 set mirror_lower_nf [expr {($mirror_nf + 1) / 2}]
 set mirror_upper_nf [expr {$mirror_nf - $mirror_lower_nf}]
-set mirror_upper_x [expr {([diffusion_length mirror_tail $mirror_upper_nf] - [diffusion_length mirror_tail $mirror_lower_nf]) / 2.0}]
-device xmirror_tail_a n mirror_tail 0 $y_mirror_lower {topc 0 botc 0} $mirror_lower_nf
-device xmirror_tail_b n mirror_tail $mirror_upper_x $y_mirror_upper {topc 0 botc 0} $mirror_upper_nf
+set mirror_lower_length [diffusion_length mirror_tail $mirror_lower_nf]
+set bias_room [expr {max([diffusion_length switch_tail_en], \
+    [diffusion_length mirror_diode] + [size switch_diode_en l] + 0.29)}]
+set mirror_x [on_grid [expr {min(0.0, $inner_half - 0.4 - $bias_room - 0.6 - $mirror_lower_length / 2.0)}]]
+if {$mirror_x - $mirror_lower_length / 2.0 - 0.9 < -$inner_half} {
+    error "layout/comparator.tcl: the mirror and the bias switches do not fit beside each other under the pair"
+}
+set mirror_upper_x [expr {$mirror_x + ([diffusion_length mirror_tail $mirror_upper_nf] - $mirror_lower_length) / 2.0}]
+device xmirror_tail_a $mirror_x $y_mirror_lower {topc 0 botc 0} -of xmirror_tail -fingers $mirror_lower_nf
+device xmirror_tail_b $mirror_upper_x $y_mirror_upper {topc 0 botc 0} -of xmirror_tail -fingers $mirror_upper_nf
 
 set y_mirror_gap [expr {($y_mirror_lower + $y_mirror_upper) / 2.0}]
 set comb_left [expr {[column xmirror_tail_a 0] - 0.6}]
@@ -310,19 +409,25 @@ rect poly $ibias_left [expr {$y_mirror_lower + $mirror_w / 2.0 + 0.075}] \
 # Bias switches beside the mirror, on the east side
 set bias_x [on_grid [expr {[lindex [info_of xmirror_tail_a ends] 1] + 0.6}]]
 set tail_en_length [diffusion_length switch_tail_en]
-device xsw_tail_en n switch_tail_en [expr {$bias_x + $tail_en_length / 2.0}] $y_mirror_lower {topc 1 botc 0}
+device xsw_tail_en [expr {$bias_x + $tail_en_length / 2.0}] $y_mirror_lower {topc 1 botc 0}
 set diode_length [diffusion_length mirror_diode]
-device xmirror_diode n mirror_diode [expr {$bias_x + $diode_length / 2.0}] \
+device xmirror_diode [expr {$bias_x + $diode_length / 2.0}] \
     [expr {$y_mirror_upper - $mirror_w / 2.0 + [size mirror_diode w] / 2.0}] {topc 0 botc 1}
-set diode_en_length [diffusion_length switch_diode_en]
-device xsw_diode_en n switch_diode_en [expr {[column xmirror_diode 1] + [offset_of switch_diode_en]}] \
+device xsw_diode_en [expr {[column xmirror_diode 1] + [offset_of switch_diode_en]}] \
     [expr {[info_of xmirror_diode high] + 0.9}] {topc 1 botc 0}
 
-# Switch stack
-device xsw_clk n switch_clk [expr {-[size switch_clk l] / 2.0 - 0.145}] $y_stack {topc 1 botc 0}
-device xsw_cut n switch_cut [expr {[size switch_cut l] / 2.0 + 0.145}] $y_stack {topc 1 botc 0}
-set y_stack_gate [info_of xsw_clk top]
-set y_tail_jog [expr {$y_stack - 0.6}]
+# Row plan of the pair
+
+set pair_w [size pair w]
+set y_gate_lower [on_grid [expr {max($y_comb_upper + 0.8, [info_of xsw_diode_en top] + 0.7)}]]
+set y_pair_lower [expr {$y_gate_lower + $pair_w / 2.0 + 0.275}]
+set y_centre [expr {$y_pair_lower + $pair_w / 2.0 + 0.75}]
+set y_pair_upper [expr {$y_centre + 0.75 + $pair_w / 2.0}]
+set y_gate_upper [expr {$y_pair_upper + $pair_w / 2.0 + 0.275}]
+set spread 0.4
+set y_dip [expr {$y_centre + $spread}]
+set y_din [expr {$y_centre - $spread}]
+set y_extension 0.5
 
 # Input pair
 # ABBA over BAAB with a dummy at each row end, A being the inp side. Upper
@@ -342,7 +447,11 @@ foreach {row y swap contacts} [list upper $y_pair_upper 0 {topc 1 botc 0} lower 
         }
         dict incr unit_count $kind
         set instance [dict get {a xpair_p b xpair_n dummy xpair_dummy} $kind][dict get $unit_count $kind]
-        device $instance n pair [unit_x $position] $y $contacts
+        if {$kind eq "dummy"} {
+            device $instance [unit_x $position] $y $contacts -dummy pair
+        } else {
+            device $instance [unit_x $position] $y $contacts
+        }
         lappend pair_units $instance $row $kind $position
     }
 }
@@ -469,38 +578,73 @@ foreach side {-1 1} {
 # The latch nfets take dip and din on their inner columns, straight above
 # the lines from the pair. Each latch pfet sits over its nfet and shares
 # its drain column with the reset pfet, whose vdd column is shared in turn
-# with the buffer pfet.
+# with the buffer pfet. Each buffer nfet sits under its pfet in the row of
+# the cut devices, which keeps the buffer gate line short, and has its gate
+# under the gate of the pfet, so buffers of unequal lengths have their
+# drains apart.
 
 set latch_gate [expr {$lane + [offset_of latch_n]}]
 set trunk_x [expr {$latch_gate + [offset_of latch_n]}]
-set reset_gate [expr {$trunk_x + [offset_of reset]}]
-set vdd_x [expr {$reset_gate + [offset_of reset]}]
-set buffer_gate [expr {$vdd_x + [offset_of buffer_p]}]
-set out_x [expr {$buffer_gate + [offset_of buffer_p]}]
 set pfet_gate [expr {$trunk_x - [offset_of latch_p]}]
-foreach {lower upper} {latch_n latch_p buffer_n buffer_p} {
-    if {abs([size $lower l] - [size $upper l]) > 1e-6} {
-        error "layout/comparator.tcl stacks $upper over $lower and needs equal lengths"
-    }
+
+# Pfets of unequal widths would put a gate contact against the diffusion
+# of the wider one, so they get columns of their own.
+set shared_drain [expr {[size latch_p w] == [size reset w]}]
+set shared_vdd [expr {[size reset w] == [size buffer_p w]}]
+set reset_drain [expr {$trunk_x + ($shared_drain ? 0 : 0.56)}]
+set reset_gate [expr {$reset_drain + [offset_of reset]}]
+set vdd_x [expr {$reset_gate + [offset_of reset]}]
+set buffer_vdd [expr {$vdd_x + ($shared_vdd ? 0 : 0.56)}]
+set buffer_gate [expr {$buffer_vdd + [offset_of buffer_p]}]
+set out_x [expr {$buffer_gate + [offset_of buffer_p]}]
+if {$buffer_gate - [offset_of buffer_n] - 2 * $cut_pitch < 0.96} {
+    error "layout/comparator.tcl: buffer_n is too long for its place beside the cut devices"
+}
+if {$pfet_gate - [offset_of latch_p] < 0.6} {
+    error "layout/comparator.tcl: latch_p is too long for its place beside the axis"
+}
+if {[offset_of latch_p] < 0.35} {
+    error "layout/comparator.tcl needs latch_p of L 0.41 um or more, so that the latch drain clears the gate vias beside it"
+}
+if {[offset_of reset] < 0.395} {
+    error "layout/comparator.tcl needs reset of L 0.5 um or more, so that its gate contact clears the vdd line beside it"
 }
 
-set y_latch [on_grid [expr {$y_gu + 1.5}]]
-set y_twist_low [on_grid [expr {$y_latch + 1.55}]]
+# The buffer output line stands clear of the buffer gate contacts
+set out_line [on_grid [expr {max($out_x, $buffer_gate + 0.35)}]]
+
+# Rows from the latch nfets up to the n-well. The clock switch sits on the
+# axis between the latch nfets, the crossing of the latch nodes over them,
+# and the cut devices and buffer nfets in one row between the crossing and
+# the well.
+set y_latch [on_grid [expr {$y_gate_upper + max(1.5, 1.245 + [size switch_clk l] / 2.0, 0.85 + [size latch_n w] / 2.0)}]]
+set y_clock [expr {$y_latch - 0.3}]
+set y_latch_top [expr {$y_latch + [size latch_n w] / 2.0 + 0.275}]
+set y_twist_low [on_grid [expr {max($y_latch_top + 0.45, $y_clock + 1.3)}]]
 set y_twist_mid [expr {$y_twist_low + 0.4}]
 set y_twist_high [expr {$y_twist_mid + 0.4}]
-set y_well [expr {$y_twist_high + 1.3}]
+set y_strap [expr {$y_twist_high + 0.45}]
+set cut_w [size switch_cut w]
+set y_cut [on_grid [expr {max($y_strap + 0.32 + $cut_w / 2.0, \
+    $y_gate_upper + 0.9 + [size buffer_n w] - $cut_w / 2.0)}]]
+set y_cut_gate [expr {$y_cut + $cut_w / 2.0 + 0.275}]
+set y_buffer [expr {$y_cut_gate - 0.275 - [size buffer_n w] / 2.0}]
+set y_cut_track [expr {$y_cut_gate + 0.5}]
+set y_well [on_grid [expr {max($y_cut + $cut_w / 2.0 + 0.34, $y_cut_gate + 0.1)}]]
 set y_ntap_south [expr {$y_well + 0.18}]
-set y_pfet [expr {$y_well + 1.5}]
-set y_logic_p [expr {$y_pfet + 2.0}]
-set y_ntap_north [expr {$y_logic_p + 1.2}]
-set y_well_top [expr {$y_ntap_north + $tap + 0.18}]
-set y_logic_n [expr {$y_logic_p + 3.0}]
-set y_ptap_north [expr {$y_logic_n + 0.21 + 0.45}]
+set pfet_w [expr {max([size latch_p w], [size reset w], [size buffer_p w])}]
+set y_pfet [on_grid [expr {max($y_well + 1.25, $y_cut_track + 0.72) + $pfet_w / 2.0}]]
+set y_reset [expr {$y_pfet + [size reset w] / 2.0 + 0.32}]
+set y_ntap_north [on_grid [expr {max($y_reset + 0.35, $y_pfet + $pfet_w / 2.0 + 0.3)}]]
+set ntap_top [expr {$y_ntap_north + $tap}]
+set y_well_top [expr {$ntap_top + 0.18}]
+set y_ptap_north [on_grid [expr {$y_well_top + 0.3}]]
 set y_top [expr {$y_ptap_north + $tap}]
-set y_route_p [expr {$y_logic_p + 0.9}]
-set y_route_n [expr {$y_logic_n - 1.05}]
-set y_out_jog [expr {$y_pfet + 1.0}]
-set y_go_tap [expr {$y_logic_p - 0.35}]
+set y_buffer_vss [expr {$y_buffer - [size buffer_n w] / 2.0 - 0.3}]
+
+# Contacts inside a 0.42 um column sit lower or higher than in a wide one
+set source_drop [expr {min(0.25, [size latch_n w] / 2.0 - 0.065)}]
+set drain_lift [expr {min(0.2, [size latch_n w] / 2.0 - 0.065)}]
 
 foreach side {-1 1} {
     if {$side < 0} {
@@ -508,63 +652,89 @@ foreach side {-1 1} {
     } else {
         lassign {n ln} half node
     }
-    device xlatch_n$half n latch_n [expr {$side * $latch_gate}] $y_latch {topc 1 botc 0}
-    device xbuf_n$half n buffer_n [expr {$side * $buffer_gate}] $y_latch {topc 1 botc 0}
-    device xlatch_p$half p latch_p [expr {$side * $pfet_gate}] $y_pfet {topc 0 botc 1}
-    device xreset_$node p reset [expr {$side * $reset_gate}] $y_pfet {topc 1 botc 0}
-    device xbuf_p$half p buffer_p [expr {$side * $buffer_gate}] $y_pfet {topc 0 botc 1}
+    device xlatch_n$half [expr {$side * $latch_gate}] $y_latch {topc 1 botc 0}
+    device xbuf_n$half [expr {$side * $buffer_gate}] $y_buffer {topc 1 botc 0}
+    device xlatch_p$half [expr {$side * $pfet_gate}] $y_pfet {topc 0 botc 1}
+    device xreset_$node [expr {$side * $reset_gate}] $y_pfet {topc 1 botc 0}
+    device xbuf_p$half [expr {$side * $buffer_gate}] $y_pfet {topc 0 botc 1}
 
     # latch source from the line of the pair
     set x [expr {$side * $lane}]
-    set y [expr {$y_latch - 0.25}]
+    set y [expr {$y_latch - $source_drop}]
     mcon $x $y v
     via1 $x $y v v
     via2 $x $y
     vwire m3 $x $y_lane_bottom $y
 
-    # trunk of the latch node and the buffer gate line, both on met2
+    # trunk of the latch node and the buffer gate line, both on met2, joined
+    # under the pfets
     set x [expr {$side * $trunk_x}]
-    mcon $x [expr {$y_latch + 0.2}] v
-    via1 $x [expr {$y_latch + 0.2}] v v
+    mcon $x [expr {$y_latch + $drain_lift}] v
+    via1 $x [expr {$y_latch + $drain_lift}] v v
     mcon $x $y_pfet v
     via1 $x $y_pfet v v
-    vwire m2 $x [expr {$y_latch + 0.2}] $y_pfet
+    vwire m2 $x [expr {$y_latch + $drain_lift}] $y_pfet
     set x [expr {$side * $buffer_gate}]
     mcon $x [info_of xbuf_n$half top] h
     via1 $x [info_of xbuf_n$half top] h v
     mcon $x [info_of xbuf_p$half bottom] h
     via1 $x [info_of xbuf_p$half bottom] h v
     vwire m2 $x [info_of xbuf_n$half top] [info_of xbuf_p$half bottom]
+    hwire m2 [info_of xbuf_p$half bottom] $x [expr {$side * $trunk_x}]
 
-    # cross-coupled gate line on met3, from the nfet gate to the pfet gate
-    set x [expr {$side * $latch_gate}]
+    # cross-coupled gate line on met3, from the nfet gate to the pfet gate,
+    # stepping across over the nfet when the two lengths differ
+    set x_low [expr {$side * $latch_gate}]
+    set x_high [expr {$side * $pfet_gate}]
     set y_low [info_of xlatch_n$half top]
     set y_high [info_of xlatch_p$half bottom]
-    mcon $x $y_low h
-    via1 $x $y_low h v
-    via2 $x $y_low
-    mcon $x $y_high h
-    via1 $x $y_high h v
-    via2 $x $y_high
-    vwire m3 $x $y_low $y_high
+    mcon $x_low $y_low h
+    via1 $x_low $y_low h v
+    via2 $x_low $y_low
+    mcon $x_high $y_high h
+    via1 $x_high $y_high h v
+    via2 $x_high $y_high
+    if {abs($x_low - $x_high) < 1e-6} {
+        vwire m3 $x_low $y_low $y_high
+    } else {
+        set y_step [on_grid [expr {($y_latch_top + $y_twist_high) / 2.0}]]
+        vwire m3 $x_low $y_low $y_step
+        hwire m3 $y_step $x_low $x_high
+        vwire m3 $x_high $y_step $y_high
+    }
 
-    # buffer output, up to the NOR gates
-    set x [expr {$side * $out_x}]
-    mcon $x $y_latch v
-    via1 $x $y_latch v v
-    mcon $x $y_pfet v
-    via1 $x $y_pfet v v
-    vwire m2 $x $y_latch $y_out_jog
+    # buffer output, from each drain across on met1 when it is not under
+    # the output line
+    set x [expr {$side * $out_line}]
+    foreach x_drain [list [column xbuf_n$half [outer_index $side]] [expr {$side * $out_x}]] y [list $y_buffer $y_pfet] {
+        mcon $x_drain $y v
+        if {abs($x_drain - $x) > 1e-6} {
+            rect m1 [expr {min($x_drain, $x) - 0.115}] [expr {$y - 0.18}] [expr {max($x_drain, $x) + 0.115}] [expr {$y + 0.18}]
+        }
+        via1 $x $y v v
+    }
+    vwire m2 $x $y_buffer $y_pfet
 
-    # vdd of the latch, reset and buffer pfets down to the n-tap rail
-    foreach x [list [expr {$side * $lane}] [expr {$side * $vdd_x}]] {
+    # lp or ln across to a reset pfet of its own width
+    if {!$shared_drain} {
+        mcon [expr {$side * $reset_drain}] $y_pfet v
+        hwire m1 $y_pfet [expr {$side * $trunk_x}] [expr {$side * $reset_drain}]
+    }
+
+    # vdd of the latch, reset and buffer pfets up to the n-tap rail
+    set vdd_columns [list [column xlatch_p$half [inner_index $side]] [expr {$side * $vdd_x}]]
+    if {!$shared_vdd} {
+        lappend vdd_columns [expr {$side * $buffer_vdd}]
+    }
+    foreach x $vdd_columns {
         mcon $x $y_pfet v
-        vwire m1 $x $y_ntap_south $y_pfet
+        vwire m1 $x $y_pfet [expr {$y_ntap_north + $tap / 2.0}]
     }
 
     # vss of the buffer nfet out to the ring
-    column_to xbuf_n$half [expr {$side < 0 ? 1 : 0}] [expr {$y_latch - 0.5}]
-    hwire li [expr {$y_latch - 0.5}] [expr {$side * $vdd_x}] [expr {$side * $ring_x}]
+    set x [column xbuf_n$half [inner_index $side]]
+    column_to xbuf_n$half [inner_index $side] $y_buffer_vss
+    hwire li $y_buffer_vss $x [expr {$side * $ring_x}]
 }
 
 # Crossing of the latch nodes
@@ -574,12 +744,12 @@ foreach side {-1 1} {
 # of a crossing sees more of the substrate, so a dummy crossing under the
 # lower track puts ln on met1 under lp in the same shape, flipped.
 set twist 0.3
-hwire m2 $y_twist_low -$buffer_gate -$twist
-hwire m2 $y_twist_low $twist $buffer_gate
-hwire m2 $y_twist_high $twist $latch_gate
-hwire m2 $y_twist_high -$latch_gate -$twist
-via2 $latch_gate $y_twist_high
-via2 -$latch_gate $y_twist_high
+hwire m2 $y_twist_low -$trunk_x -$twist
+hwire m2 $y_twist_low $twist $trunk_x
+hwire m2 $y_twist_high $twist $pfet_gate
+hwire m2 $y_twist_high -$pfet_gate -$twist
+via2 $pfet_gate $y_twist_high
+via2 -$pfet_gate $y_twist_high
 via1 -$twist $y_twist_low h h
 via1 $twist $y_twist_high h h
 vwire m1 -$twist $y_twist_low $y_twist_mid
@@ -600,167 +770,86 @@ vwire m2 -$twist $y_twist_low $y_dummy_mid
 hwire m2 $y_dummy_mid -$twist $twist
 vwire m2 $twist $y_dummy_mid $y_dummy_low
 
-# Logic band
-# The NOR sits on the axis, its pfets in the upper row of the n-well and
-# its nfets above the well, so that go leaves on the axis. The reset
-# driver (NAND of clk and en, then an inverter) sits east of it.
+# Cut devices
+# The two half stacks sit in one row on the axis, xcut_p2 and xcut_p1 west
+# of it and xcut_n1 and xcut_n2 east of it, with tail_a on the inner
+# columns and tail_b on the outer ones. Every gate is contacted on top, so
+# every column can leave downwards. Each outer gate takes the latch node of
+# the far side from the cross-coupled gate line beside it, and each inner
+# gate the node of its own side from the drain trunk, so neither node
+# crosses the axis to reach the row. The halves stand apart across the
+# axis, because lp and ln gates side by side there would couple.
+set cut_gap 0.4
+set inner_cut [expr {$cut_gap + $cut_pitch / 2.0}]
+set outer_cut [expr {$cut_gap + 1.5 * $cut_pitch}]
+device xcut_p2 -$outer_cut $y_cut
+device xcut_p1 -$inner_cut $y_cut
+device xcut_n1 $inner_cut $y_cut
+device xcut_n2 $outer_cut $y_cut
 
-set nor_p_gate [expr {0.3 + [offset_of nor_p]}]
-set nor_n_gate [offset_of nor_n]
-set nor_vdd_x [expr {$nor_p_gate + [offset_of nor_p]}]
-
-# Short gate contacts on the NOR pfets keep outp and outn clear of the
-# outer columns, vdd on one side and go on the other.
-device xnor_p1 p nor_p -$nor_p_gate $y_logic_p {topc 1 botc 0 polycov 30}
-device xnor_p2 p nor_p $nor_p_gate $y_logic_p {topc 1 botc 0 polycov 30}
-device xnor_n1 n nor_n -$nor_n_gate $y_logic_n {topc 0 botc 1}
-device xnor_n2 n nor_n $nor_n_gate $y_logic_n {topc 0 botc 1}
-hwire li $y_logic_p [column xnor_p1 1] [column xnor_p2 0]
-
-# Buffer outputs to the NOR gates
-set nor_n_contact [expr {$nor_n_gate + [size nor_n l] / 2.0 - 0.085}]
-foreach side {-1 1} half {1 2} {
-    set x [expr {$side * $nor_p_gate}]
-    hwire m2 $y_out_jog [expr {$side * $out_x}] $x
-    vwire m2 [expr {$side * $out_x}] $y_pfet $y_out_jog
-    set y_pad [info_of xnor_p$half top]
-    mcon $x $y_pad h
-    via1 $x $y_pad h v
-    vwire m2 $x $y_out_jog $y_route_n
-    set x_n [expr {$side * $nor_n_contact}]
-    hwire m2 $y_route_n $x $x_n
-    set y_pad [info_of xnor_n$half bottom]
-    vwire m2 $x_n $y_route_n $y_pad
-    mcon $x_n $y_pad h
-    via1 $x_n $y_pad h v
+foreach side {-1 1} {
+    set x [expr {$side * $outer_cut}]
+    mcon $x $y_cut_gate h
+    via1 $x $y_cut_gate h h
+    hwire m2 $y_cut_gate $x [expr {$side * $pfet_gate}] 0.26
+    via2 [expr {$side * $pfet_gate}] $y_cut_gate
+    set x [expr {$side * $inner_cut}]
+    mcon $x $y_cut_gate h
+    via1 $x $y_cut_gate h v
+    vwire m2 $x $y_cut_gate $y_cut_track
+    hwire m2 $y_cut_track $x [expr {$side * $trunk_x}]
 }
 
-# go: from the NOR nfets on the axis down to the cut switch, tapped by the
-# series NOR pfet east of the axis. A dummy stub west of the axis keeps
-# the tap symmetric.
-set y_go_top [expr {$y_logic_n + 0.1}]
-mcon 0 $y_go_top v
-via1 0 $y_go_top v v
-via2 0 $y_go_top pad
-via3 0 $y_go_top pad
-vwire m4 0 $y_go_jog $y_go_top
-via3 0 $y_go_tap pad pad
-via2 0 $y_go_tap pad
-via1 0 $y_go_tap h h
-hwire m1 $y_go_tap [expr {-$nor_vdd_x + 0.3}] $nor_vdd_x
-vwire m1 $nor_vdd_x $y_go_tap $y_logic_p 0.23
-mcon $nor_vdd_x $y_logic_p v
-
-# vdd of the first NOR pfet, up to the rail. The strap steps out first
-# because it would otherwise run along the end of the outp gate contact,
-# which nothing on the outn side matches.
-set nor_vdd_strap [expr {$nor_vdd_x + 0.6}]
-mcon -$nor_vdd_x $y_logic_p h
-hwire m1 $y_logic_p -$nor_vdd_x -$nor_vdd_strap
-vwire m1 -$nor_vdd_strap $y_logic_p $y_ntap_north
-
-# Reset driver
-set x0 [on_grid [expr {$out_x + 0.65}]]
-set logic_p {}
-lappend logic_p xrst_p reset_driver_p xnand_p2 enable_nand_p xnand_p1 enable_nand_p
-set x [expr {$x0 - 0.145}]
-foreach {instance group} $logic_p {
-    set length [diffusion_length $group]
-    device $instance p $group [expr {$x + $length / 2.0}] $y_logic_p {topc 1 botc 0}
-    set x [expr {$x + $length - 0.29}]
-}
-foreach {instance group pfet} {xrst_n reset_driver_n xrst_p xnand_n2 enable_nand_n xnand_p2 xnand_n1 enable_nand_n xnand_p1} {
-    device $instance n $group [gate_x $pfet] $y_logic_n {topc 0 botc 1}
-}
-hwire li $y_logic_n [column xnand_n2 1] [column xnand_n1 0]
-
-# rst_b, en and clk gates of both rows on met2 verticals
-set rst_b_x [expr {[gate_x xrst_p] + 0.09}]
-set clk_x [expr {[gate_x xnand_p1] - 0.09}]
-set en_x [gate_x xnand_p2]
-foreach {x pfet nfet} [list $rst_b_x xrst_p xrst_n $en_x xnand_p2 xnand_n2 $clk_x xnand_p1 xnand_n1] {
-    mcon $x [info_of $pfet top] h
-    via1 $x [info_of $pfet top] h v
-    mcon $x [info_of $nfet bottom] h
-    via1 $x [info_of $nfet bottom] h v
-    vwire m2 $x [info_of $pfet top] [info_of $nfet bottom]
-}
-
-# rst_b drains
-set x [column xnand_p2 1]
-mcon $x $y_logic_p v
-via1 $x $y_logic_p v v
-vwire m2 $x $y_logic_p $y_route_p
-via2 $x $y_route_p
-via2 $rst_b_x $y_route_p
-hwire m3 $y_route_p $rst_b_x $x
-set x [column xnand_n1 1]
-mcon $x $y_logic_n v
-vwire m1 $x $y_route_n $y_logic_n
-hwire m1 $y_route_n $rst_b_x $x
-via1 $rst_b_x $y_route_n h v
-
-# rst: inverter outputs, down to the reset gates and the clk switch. The
-# branch west of the axis mirrors the one east of it.
-set rst_x [column xrst_p 0]
-set y_rst [info_of xreset_lp top]
-hwire m3 $y_rst -$rst_x $rst_x
+# Clock switch
+# Turned a quarter on the axis between the latch nfets, with tail on its
+# lower strip and tail_a on its upper one. clk leaves its gate contact east
+# of the axis on met2 and rises on the axis on met3 to the reset gates.
+device xsw_clk 0 $y_clock {topc 1 botc 0} -turned 1
+lassign [info_of xsw_clk strips] y_tail_strip y_tail_a_strip
+set x [info_of xsw_clk pad]
+mcon $x $y_clock h
+via1 $x $y_clock h h
+hwire m2 $y_clock 0 $x
+via2 0 $y_clock
+vwire m3 0 $y_clock $y_reset
+hwire m3 $y_reset -$reset_gate $reset_gate
 foreach side {-1 1} {
     set x [expr {$side * $reset_gate}]
-    mcon $x $y_rst h
-    via1 $x $y_rst h v
-    via2 $x $y_rst
-}
-via2 $rst_x $y_rst
-vwire m2 $rst_x $y_rst $y_route_n
-via2 -$rst_x $y_rst
-vwire m2 -$rst_x $y_rst $y_route_n
-mcon $rst_x $y_logic_p v
-via1 $rst_x $y_logic_p v v
-set x [column xrst_n 0]
-hwire m2 $y_route_n $rst_x $x
-vwire m2 $x $y_route_n $y_logic_n
-mcon $x $y_logic_n v
-via1 $x $y_logic_n v v
-vwire m3 0 $y_rst_jog $y_rst
-
-# en: to the NAND and along the east ring down to the bias switches
-set en_ring_x $ring_x
-via2 $en_x $y_route_n
-hwire m3 $y_route_n $en_x $en_ring_x
-vwire m3 $en_ring_x [info_of xsw_tail_en top] $y_route_n
-
-# vdd of the driver pfets, up to the rail
-foreach x [list [column xrst_p 1] [column xnand_p1 1]] {
-    mcon $x $y_logic_p v
-    vwire m1 $x $y_logic_p $y_ntap_north
+    mcon $x $y_reset h
+    via1 $x $y_reset h v
+    via2 $x $y_reset
 }
 
-# Switch stack wiring
-# tail comes down the axis on local interconnect, with a stub above the
-# dip track so that the axis line crosses both drain tracks. It enters the
-# clk switch from below, because the gate contacts fill the top side.
-set stack_contact [expr {[gate_x xsw_cut] + [size switch_cut l] / 2.0 - 0.085}]
-vwire li 0 $y_go_jog [expr {$y_dip + 0.3}]
-hwire li $y_go_jog -1.0 0
-vwire li -1.0 $y_tail_jog $y_go_jog
-hwire li $y_tail_jog -1.0 [column xsw_clk 0]
-column_to xsw_clk 0 $y_tail_jog
-mcon [column xsw_cut 1] $y_stack v
-vwire m1 [column xsw_cut 1] $y_mirror_gap $y_stack
-mcon [column xsw_cut 1] $y_mirror_gap v
+# tail down the axis to the pair sources, with a stub past the din track
+# so that the axis line crosses both drain tracks, and tail_a up the axis
+# to the inner columns of the cut row
+vwire li 0 [expr {$y_din - 0.3}] $y_tail_strip
+set y_tail_a [expr {[info_of xcut_p1 low] - 0.2}]
+column_to xcut_p1 1 $y_tail_a
+column_to xcut_n1 0 $y_tail_a
+hwire li $y_tail_a -$cut_gap $cut_gap
+vwire li 0 $y_tail_a_strip $y_tail_a
 
-via2 0 $y_rst_jog
-via1 0 $y_rst_jog h v
-hwire m1 $y_rst_jog -$stack_contact 0
-vwire m1 -$stack_contact $y_stack_gate $y_rst_jog
-mcon -$stack_contact $y_stack_gate h
-via3 0 $y_go_jog pad
-via2 0 $y_go_jog
-via1 0 $y_go_jog h v
-hwire m1 $y_go_jog 0 $stack_contact
-vwire m1 $stack_contact $y_stack_gate $y_go_jog
-mcon $stack_contact $y_stack_gate h
+# tail_b: the end columns of the cut row join on met4 over the axis, which
+# takes tail_b down to the strip of the mirror. The stacks stand clear of
+# the clk line on the axis.
+set strap_x 0.75
+foreach side {-1 1} instance {xcut_p2 xcut_n2} {
+    set index [outer_index $side]
+    set x [expr {$side * $strap_x}]
+    column_to $instance $index $y_strap
+    hwire li $y_strap [column $instance $index] $x
+    mcon $x $y_strap h
+    via1 $x $y_strap h h
+    via2 $x $y_strap pad
+    via3 $x $y_strap pad pad
+}
+hwire m4 $y_strap -$strap_x $strap_x
+vwire m4 0 $y_mirror_gap $y_strap
+via3 0 $y_mirror_gap pad pad
+via2 0 $y_mirror_gap pad
+via1 0 $y_mirror_gap h h
+mcon 0 $y_mirror_gap h
 
 # tail_s reaches the tail enable switch along the lower comb
 column_to xsw_tail_en 0 $y_comb_lower
@@ -783,15 +872,16 @@ mcon $diode_return $ibias_pin_y v
 # diode_s
 vwire li [column xmirror_diode 1] [info_of xmirror_diode high] [info_of xsw_diode_en low]
 
-# en at the bias switches
+# en: the two bias switch gates joined on met3 over the east ring
 foreach instance {xsw_tail_en xsw_diode_en} {
     set x [expr {[gate_x $instance] + [info_of $instance l] / 2.0 - 0.085}]
     set y [info_of $instance top]
     mcon $x $y h
     via1 $x $y h v
     via2 $x $y
-    hwire m3 $y $x $en_ring_x
+    hwire m3 $y $x $ring_x
 }
+vwire m3 $ring_x [info_of xsw_tail_en top] [info_of xsw_diode_en top]
 
 # Supply ties
 # Sources and dummies reach the met1 rail of the nearest ring on local
@@ -804,7 +894,7 @@ proc rail_tie {x y} {
 }
 
 foreach side {-1 1} {
-    foreach y [concat $dummy_ties [list $y_centre [expr {$y_latch - 0.5}]]] {
+    foreach y [concat $dummy_ties [list $y_centre $y_buffer_vss]] {
         rail_tie [expr {$side * $ring_x}] $y
     }
 }
@@ -815,45 +905,41 @@ rail_tie $ring_x [expr {$y_mirror_lower + 0.3}]
 hwire li [info_of xsw_diode_en y] [column xsw_diode_en 1] $ring_x
 rail_tie $ring_x [info_of xsw_diode_en y]
 
-set y_ptap_centre [expr {$y_ptap_north + $tap / 2.0}]
-foreach {instance index} {xnor_n1 0 xnor_n2 1 xrst_n 1 xnand_n2 0} {
-    column_to $instance $index $y_ptap_centre
-    rail_tie [column $instance $index] $y_ptap_centre
+# Substrate contacts between the pair and the latch
+# The ring sides are more than 15 um from the devices on the axis, so the
+# latch nfets, the clock switch and the inner pair units are held to the
+# tap distance by these two contacts, one either side of the tail line.
+set y_island [on_grid [expr {min($y_gate_upper + 0.5, $y_latch - [size latch_n w] / 2.0 - 0.55)}]]
+foreach side {-1 1} {
+    set x [expr {$side * max(0.75, [size switch_clk w] / 2.0 + 0.5)}]
+    pad psd $x $y_island 0.41 0.5
+    pad psc $x $y_island 0.17 0.17
+    pad li $x $y_island 0.17 0.35
 }
 
-# Substrate contact between the pair and the latch
-# The ring sides are more than 15 um from the devices on the axis, and the
-# n-well keeps the north side out of reach, so the latch nfets and the
-# inner pair units are held to the tap distance by this contact.
-set y_island [expr {($y_gu + $y_latch - 0.5) / 2.0}]
-pad psd 0 $y_island 0.41 0.5
-pad psc 0 $y_island 0.17 0.17
-pad li 0 $y_island 0.17 0.35
-
 # P-tap ring around the whole cell
-# The ring also encloses the n-well, because the NOR and driver nfets sit
-# above it.
-set ptap_top $y_top
 
 # ptap south
 tap_segment p $edge 0 $half_width $tap [list [expr {-0.5 * $half_width}] [expr {0.5 * $half_width}]]
 # ptap north
-tap_segment p $edge $y_ptap_north $half_width $ptap_top [list -4.0 4.0] 0
+tap_segment p $edge $y_ptap_north $half_width $y_top [list -4.0 4.0] 0
 # ptap west
-tap_segment p $edge 0 [expr {$edge + $tap}] $ptap_top [list [expr {$y_centre + 0.9}]] 0
+tap_segment p $edge 0 [expr {$edge + $tap}] $y_top [list [expr {$y_centre + 0.9}]] 0
 # ptap east
-tap_segment p [expr {$half_width - $tap}] 0 $half_width $ptap_top [list [expr {$y_centre + 0.9}]] 0
+tap_segment p [expr {$half_width - $tap}] 0 $half_width $y_top [list [expr {$y_centre + 0.9}]] 0
 
 # N-well and n-tap ring around the pfets
 set well_half [expr {$inner_half - 0.4}]
 set ntap_half [expr {$well_half - 0.18}]
-set ntap_top [expr {$y_ntap_north + $tap}]
 rect nwell -$well_half $y_well $well_half $y_well_top
 set ntap_points [list [expr {-0.5 * $ntap_half}] [expr {0.5 * $ntap_half}]]
 set y_ntap_middle [expr {($y_ntap_south + $ntap_top) / 2.0}]
 
-# ntap south
-tap_segment n -$ntap_half $y_ntap_south $ntap_half [expr {$y_ntap_south + $tap}] $ntap_points
+# ntap south, its rail left out under the latch, where every pfet takes
+# vdd from the north rail, because a rail under the cut tracks would load
+# lp and ln
+tap_segment n -$ntap_half $y_ntap_south $ntap_half [expr {$y_ntap_south + $tap}] $ntap_points 1 \
+    [on_grid [expr {$out_x + 0.6}]]
 # ntap north
 tap_segment n -$ntap_half $y_ntap_north $ntap_half $ntap_top [list 0] 0
 # ntap west
@@ -862,6 +948,8 @@ tap_segment n -$ntap_half $y_ntap_south [expr {-$ntap_half + $tap}] $ntap_top [l
 tap_segment n [expr {$ntap_half - $tap}] $y_ntap_south $ntap_half $ntap_top [list $y_ntap_middle] 0
 
 # Ports
+# clk is labelled where its line on the axis meets the line to the reset
+# gates, at the middle of the net.
 proc pin {name class use layer x1 y1 x2 y2} {
     box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
         [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
@@ -873,14 +961,36 @@ proc pin {name class use layer x1 y1 x2 y2} {
 
 pin vss inout ground m1 -1 0 1 $tap
 pin vdd inout power m1 -8 $y_ntap_north -6 $ntap_top
-pin clk input signal m2 [expr {$clk_x - 0.07}] $y_route_p [expr {$clk_x + 0.07}] [expr {$y_route_p + 0.5}]
-pin en input signal m3 [expr {$en_ring_x - 0.15}] $y_centre [expr {$en_ring_x + 0.15}] [expr {$y_centre + 1.0}]
+pin clk input signal m3 -0.15 [expr {$y_reset - 0.15}] 0.15 [expr {$y_reset + 0.15}]
+pin en input signal m3 [expr {$ring_x - 0.15}] [info_of xsw_tail_en top] \
+    [expr {$ring_x + 0.15}] [info_of xsw_diode_en top]
 pin ibias input signal m1 [expr {$diode_return - 0.115}] [expr {$ibias_pin_y - 0.185}] \
     [expr {$diode_return + 0.115}] [expr {$ibias_pin_y + 0.185}]
 pin inp input signal m2 [expr {-$link_x - 0.07}] $y_centre [expr {-$link_x + 0.07}] [expr {$y_centre + 1.0}]
 pin inn input signal m2 [expr {$link_x - 0.07}] $y_centre [expr {$link_x + 0.07}] [expr {$y_centre + 1.0}]
-pin outp output signal m2 [expr {-$out_x - 0.07}] $y_twist_low [expr {-$out_x + 0.07}] $y_twist_high
-pin outn output signal m2 [expr {$out_x - 0.07}] $y_twist_low [expr {$out_x + 0.07}] $y_twist_high
+pin outp output signal m2 [expr {-$out_line - 0.07}] $y_buffer [expr {-$out_line + 0.07}] $y_pfet
+pin outn output signal m2 [expr {$out_line - 0.07}] $y_buffer [expr {$out_line + 0.07}] $y_pfet
+
+# Drawn against the record
+# The layout holds exactly the instances that the netlist is written from,
+# each with the fingers of its group, so that a topology change cannot
+# leave a device out of either. A name that the record does not list has
+# already stopped the script in device.
+set missing {}
+set short {}
+dict for {name terminals} $instances {
+    if {![dict exists $drawn $name]} {
+        lappend missing $name
+    } elseif {[tcl::mathop::+ {*}[dict get $drawn $name]] != [size [dict get $terminals group] nf]} {
+        lappend short $name
+    }
+}
+if {[llength $missing]} {
+    error "layout/comparator.tcl does not draw [join $missing {, }] of the record"
+}
+if {[llength $short]} {
+    error "layout/comparator.tcl draws [join $short {, }] with other finger counts than the record"
+}
 
 # Boundary
 # Magic grows the p+ implant 0.125 um past the p-tap ring, so the cell

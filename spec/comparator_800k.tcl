@@ -23,3 +23,40 @@ paper {
     spike_rate_sps    90e3
     tracking_rate_sps 22.5e3
 }
+
+# Sizer
+# Design targets as fractions of the sign-off limits, and the leakage on a
+# latch node as a fraction of half the tail current. The start-up target is
+# the mirror gate's droop over a 100 us idle as a fraction of its voltage.
+kit sky130A
+targets {
+    offset_sigma      0.7
+    decision_time     0.5
+    energy            0.8
+    powerdown_current 0.5
+    area              0.8
+    leakage           0.1
+    startup           0.01
+}
+
+# Wiring capacitance per net in F that the sizer budgets for the layout,
+# from the extraction of layout/comparator.tcl drawn with a candidate record
+# of the latch cut and the controller's clock (sign-off pex, run here on
+# 2026-12-23), rounded up to the larger of each pair of nets
+wiring {
+    dip    5.71e-15
+    din    5.71e-15
+    lp     5.86e-15
+    ln     5.86e-15
+    tail   4.02e-15
+    tail_a 0.63e-15
+    cut_p  0.09e-15
+    cut_n  0.09e-15
+    tail_b 11.27e-15
+    tail_s 11.35e-15
+    outp   0.53e-15
+    outn   0.53e-15
+    clk    3.35e-15
+    en     1.68e-15
+    ibias  20.35e-15
+}

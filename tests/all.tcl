@@ -111,21 +111,28 @@ foreach runner::file $runner::files {
     cd $root
 }
 
-# Build, sign-off, the prediction check on its report, and the energy study
+# Sizing, build, sign-off, the prediction check on its report, and the energy study
 if {$runner::flow} {
     puts "---- flow (output in build/test/)"
     foreach {name command} {
+        flow-make-size   {make --no-print-directory size}
         flow-make-views  {make views}
         flow-make-layout {make layout}
         flow-signoff     {signoff run signoff/comparator_800k.toml}
         flow-make-check  {make --no-print-directory check}
+        flow-make-gate-step {make --no-print-directory gate-step}
         flow-make-energy-study {make --no-print-directory energy-study}
     } {
         lassign [command_case $command build/test/$name.out] outcome lines
 
-        # The prediction check's worst errors go into the test log
+        # The prediction check's worst errors and the sizer's verdicts go
+        # into the test log
         if {$outcome eq "pass" && $name eq "flow-make-check"} {
             set lines [lsearch -all -inline [split [read_text build/test/$name.out] \n] "check prediction: worst*"]
+        }
+        if {$outcome eq "pass" && $name eq "flow-make-size"} {
+            set lines [lsearch -all -inline -regexp [split [read_text build/test/$name.out] \n] \
+                {feasibility:|of its target}]
         }
         runner::report $name $outcome $lines
     }

@@ -359,11 +359,12 @@ test benches.dynamic.supply "a constant supply current gives vdd I 9 tclk / 8" -
     benches_test::relative [dict get $figures energy_fj] $expected 0.01
 } -result ok
 
-# The window holds nine clk-high intervals. The 10 kOhm in series makes the
+# The window holds eight clk-high intervals, because the bench holds clk low
+# in the sample period as the controller must. The 10 kOhm in series makes the
 # clock current settle over a few time steps after the edge.
 test benches.dynamic.clock "a capacitor on clk counts its charge once per clk-high interval" -body {
     set figures [benches_test::dynamic ibias_scale 0 clock_cap 100e-15]
-    set expected [expr {9 * 100e-15 * $benches_test::vdd ** 2 / 8 * 1e15}]
+    set expected [expr {8 * 100e-15 * $benches_test::vdd ** 2 / 8 * 1e15}]
     benches_test::relative [dict get $figures energy_fj] $expected 0.01
 } -result ok
 
@@ -372,7 +373,7 @@ test benches.dynamic.clock "a capacitor on clk counts its charge once per clk-hi
 # trapezoid over that step counts charge that never flowed.
 test benches.dynamic.clock-bare "a bare capacitor on clk reads within 3 %" -body {
     set figures [benches_test::dynamic ibias_scale 0 clock_cap 100e-15 clock_resistance 1]
-    set expected [expr {9 * 100e-15 * $benches_test::vdd ** 2 / 8 * 1e15}]
+    set expected [expr {8 * 100e-15 * $benches_test::vdd ** 2 / 8 * 1e15}]
     benches_test::relative [dict get $figures energy_fj] $expected 0.03
 } -result ok
 

@@ -356,7 +356,7 @@ test check.plan-vdd {a point whose vdd node is not the corner's fails} -body {
 } -result ok
 
 test check.coverage {a prediction that leaves out topology devices fails} -body {
-    check_test::fails {kowcompsizer::check::coverage [check_test::prediction]} \
+    check_test::fails {kowcompsizer::check::coverage [check_test::prediction] $kowcompsizer::topology::instances} \
         "the prediction's corners.tt.points.0.8.devices has no xpair_p2"
 } -result ok
 

@@ -3,6 +3,10 @@
 package require tcltest
 namespace import ::tcltest::*
 
+# The cases are netlists of the first cut, so its topology gives the groups
+namespace eval branches {
+    variable record [file join $::root tests cases comparator_800k sizing.json]
+}
 source [file join $root doc energy branches.tcl]
 source [file join $root tests cases dynamic waveform.tcl]
 

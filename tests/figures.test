@@ -113,7 +113,7 @@ test figures.spec.read "the committed spec reads with every key" -body {
     set spec [kowcompsizer::spec::read $figures_test::spec]
     list [dict keys $spec] [dict keys [dict get $spec paper]] \
         [dict get $spec clock_hz] [dict get $spec paper tracking_clock_hz]
-} -result {{cell limits vdd clock_hz vcm load_f full_scale_vpp bits paper}\
+} -result {{cell limits vdd clock_hz vcm load_f full_scale_vpp bits paper kit targets wiring}\
     {tracking_clock_hz spike_rate_sps tracking_rate_sps} 800e3 200e3}
 
 test figures.compute "LSB, cycles and both rates of the committed spec" -body {

@@ -9,14 +9,14 @@ package require kowcompsizer
 namespace eval model_test {
     variable cases tests/cases/model
     variable work [file join $::root build test work model]
-    variable record design/comparator_800k/sizing.json
+    variable record tests/cases/comparator_800k/sizing.json
     file delete -force $work
     file mkdir $work
 }
 
 proc model_test::point {corner scale args} {
     variable record
-    set result [kowcompsizer::model::predict -record $record -corners [list $corner] -scales [list $scale] {*}$args]
+    set result [kowcompsizer::model::predict -record $record -corners [list $corner] -scales [list $scale] -area 0 {*}$args]
     dict get $result corners $corner points $scale
 }
 
@@ -208,7 +208,7 @@ print(len(corners), sorted(corners["tt"]["points"]), len(corners["tt"]["points"]
 } $path]
     set progress [llength [split [string trim [model_test::read_text $model_test::work/predict.err]] \n]]
     list $status [regexp -all {(?n)^scale } $output] [llength [lindex [regexp -inline {(?n)^scale 1.0.*$} $output] 0]] $parsed $progress
-} -result {0 3 13 {11 ['0.8', '1.0', '1.2'] 34} 11}
+} -result {0 3 13 {11 ['0.8', '1.0', '1.2'] 27} 11}
 
 test model.command-bad-option {an unknown option is a usage error} -body {
     catch {exec [info nameofexecutable] bin/kowcompsizer predict --nokit 1} message options
@@ -216,3 +216,69 @@ test model.command-bad-option {an unknown option is a usage error} -body {
 } -result 2
 
 cleanupTests
+
+# Latch cut and the controller's clock
+
+proc model_test::latch_point {corner scale args} {
+    set path [file join $model_test::cases latch_controller.json]
+    set result [kowcompsizer::model::predict -record $path -corners [list $corner] -scales [list $scale] \
+        -area 0 {*}$args]
+    dict get $result corners $corner
+}
+
+test model.latch-branches {the latch cut and the controller's clock have no NOR and no clock gating branch} -body {
+    set entry [model_test::latch_point tt 1.0]
+    dict keys [dict get $entry points 1.0 energy]
+} -result {buffers reset latch bias inputs}
+
+# clk rises only in the eight compare periods when the controller holds it
+# low in the sample period, so 10 fF on clk costs C vdd^2 per decision
+test model.cv2-clk {wiring on the controller's clk adds C vdd^2 to the inputs} -body {
+    set plain [dict get [model_test::latch_point tt 1.0] points 1.0]
+    set loaded [dict get [model_test::latch_point tt 1.0 -wiring {clk 10e-15}] points 1.0]
+    set added [expr {[dict get $loaded energy inputs] - [dict get $plain energy inputs]}]
+    list [model_test::within $added [expr {10e-15 * 1.2 * 1.2}] 0.03] [format "%.2f fJ" [expr {1e15 * $added}]]
+} -match glob -result {1 *}
+
+test model.cut-nets {the two middle nets of the cut get the same voltage at the frozen point} -body {
+    set nodes [dict get [model_test::latch_point ff_hot 0.8] points 0.8 nodes]
+    list [expr {[dict get $nodes cut_n] == [dict get $nodes cut_p]}] \
+        [expr {[dict get $nodes cut_p] > [dict get $nodes tail_b]}] \
+        [expr {[dict get $nodes cut_p] < [dict get $nodes tail_a]}]
+} -result {1 1 1}
+
+# The droop is the leakage of the diode's off en switch over the idle,
+# taken on the gate's capacitance: I t / C by hand from the reported parts
+test model.startup-hand {the held gate's droop is its leakage times 100 us over its capacitance} -body {
+    set startup [dict get [model_test::latch_point sf_hot 0.8] startup]
+    set hand [expr {[dict get $startup leak_a] * 100e-6 / [dict get $startup c_gate_f]}]
+    list [model_test::within [dict get $startup droop_v] $hand 1e-9] \
+        [model_test::within [dict get $startup fraction] [expr {$hand / [dict get $startup gate_v]}] 1e-9] \
+        [expr {[dict get $startup leak_a] > 1e-13 && [dict get $startup leak_a] < 1e-9}]
+} -result {1 1 1}
+
+# Ward-Dutton share of the channel that forms as the tail falls: 0.4 of the
+# four units' gate-source charge over the swing, on the integration node
+test model.kick-hand {the integration node's kick is 0.4 of the pair's new channel charge over its capacitance} -body {
+    set point [dict get [model_test::latch_point tt 1.0] points 1.0]
+    set details [dict get $point details]
+    set record [kowcompsizer::record::load [file join $model_test::cases latch_controller.json]]
+    set kowcompsizer::model::corner tt
+    kowcompsizer::model::load_cell $record
+    set nodes [dict merge [dict get $point nodes] [dict create dip [dict get $details precharge_v] \
+        din [dict get $details precharge_v]]]
+    set charge [expr {4 * [kowcompsizer::model::device_charge xpair_p1 cgs tail $nodes \
+        [dict get $point figures tail_v] [dict get $details tail_reset_v]]}]
+    list [model_test::within [dict get $details kick_v] [expr {0.4 * $charge / [dict get $details c_integration_f]}] 1e-6] \
+        [expr {[dict get $details kick_v] > 0.1 && [dict get $details kick_v] < 1.0}]
+} -result {1 1}
+
+test model.unknown-topology {a record with an unknown topology option fails, naming it} -body {
+    set text [model_test::read_text [file join $model_test::cases latch_controller.json]]
+    set path [file join $model_test::work nokit_topology.json]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {{"tail_cut": "latch"} {"tail_cut": "nokit"}} $text]
+    close $channel
+    model_test::fails {kowcompsizer::model::predict -record $path -corners tt -scales 1.0 -area 0} \
+        "*topology.tail_cut is \"nokit\", not one of nor, latch*"
+} -result failed

@@ -5,6 +5,9 @@ namespace import ::tcltest::*
 package require json
 package require json::write
 
+set auto_path [linsert $auto_path 0 [file join $root lib]]
+package require kowcompsizer
+
 set cases tests/cases/comparator_800k
 set work [file join $root build test work views]
 file delete -force $work

@@ -28,8 +28,15 @@ namespace eval branches {
 set auto_path [linsert $auto_path 0 [file join $branches::root lib]]
 package require kowcompsizer
 package require json::write
-set branches::rows [dict keys $kowcompsizer::model::branches]
-set branches::groups [dict filter $kowcompsizer::model::branches script {branch devices} {
+# The record whose topology gives the groups, which a test may name before
+# it sources this file
+if {![info exists branches::record]} {
+    set branches::record [file join $branches::root design comparator_800k sizing.json]
+}
+set branches::present [kowcompsizer::model::branches_of [kowcompsizer::topology::of \
+    [kowcompsizer::record::load $branches::record]]]
+set branches::rows [dict keys $branches::present]
+set branches::groups [dict filter $branches::present script {branch devices} {
     expr {[llength $devices] > 0}
 }]
 source [file join $branches::root benches dynamic_figures.tcl]

@@ -114,16 +114,16 @@ proc kowcompsizer::check::command {arguments} {
     # cell, so the whole check predicts with the extracted wiring. Wiring
     # moves only capacitances, so the frozen point and the devices stay as
     # they are without it.
+    set record [kowcompsizer::record::load [expr {[dict get $settings record] eq ""
+        ? "design/comparator_800k/sizing.json" : [dict get $settings record]}]]
     if {![dict get $settings devices]} {
-        set record [kowcompsizer::record::load [expr {[dict get $settings record] eq ""
-            ? "design/comparator_800k/sizing.json" : [dict get $settings record]}]]
         set cell [dict get $record cell]
         set extracted [file join build signoff $cell netlists $cell.spice]
         lappend options -wiring [kowcompsizer::model::read_wiring $extracted]
         dict set settings extracted $extracted
     }
     set prediction [kowcompsizer::model::predict {*}$options]
-    coverage $prediction
+    coverage $prediction [kowcompsizer::topology::instances_of [kowcompsizer::topology::of $record]]
     run $prediction [dict remove $settings record]
 }
 
@@ -230,10 +230,10 @@ proc kowcompsizer::check::check_point {point where vdd} {
     }
 }
 
-# Every instance of the topology, on its own nets, at every point
-proc kowcompsizer::check::coverage {prediction} {
+# Every instance of the record's topology, on its own nets, at every point
+proc kowcompsizer::check::coverage {prediction instances} {
     set expected [dict create]
-    foreach {name group type drain gate source body} $kowcompsizer::topology::instances {
+    foreach {name group type drain gate source body} $instances {
         dict set expected $name [list $type $drain $gate $source $body]
     }
     dict for {corner entry} [field $prediction "" corners] {

@@ -9,7 +9,9 @@ namespace eval kowcompsizer {
     append usage "\n       kowcompsizer lut \[--jobs N\] \[--kit NAME\] \[--out FOLDER\]"
     append usage "\n       kowcompsizer plot \[--corner NAME\] \[--vds V\] \[--vsb V\] \[--w UM\]\
         \[--tables FOLDER\] \[--out FOLDER\]"
-    append usage "\n       kowcompsizer predict \[--record FILE\] \[--wiring NETLIST\]"
+    append usage "\n       kowcompsizer predict \[--record FILE\] \[--wiring NETLIST | --wiring-estimate SPEC\]\
+        \[--corners A,B\] \[--scales X,Y\] \[--area yes|no\] \[--out FOLDER\]"
+    append usage "\n       kowcompsizer size \[SPEC\] \[--out FOLDER\] \[--jobs N\]"
     append usage "\n       kowcompsizer check prediction \[--devices\] \[--record FILE\] \[--jobs N\]"
 }
 
@@ -23,6 +25,7 @@ source [file join $kowcompsizer::home lut.tcl]
 source [file join $kowcompsizer::home plot.tcl]
 source [file join $kowcompsizer::home model.tcl]
 source [file join $kowcompsizer::home check.tcl]
+source [file join $kowcompsizer::home size.tcl]
 
 # Command line, returning the exit status
 proc kowcompsizer::main {arguments} {
@@ -47,6 +50,9 @@ proc kowcompsizer::main {arguments} {
             }
             check {
                 return [check::command $arguments]
+            }
+            size {
+                return [size::command $arguments]
             }
             help - -h - --help {
                 puts $usage

@@ -33,14 +33,46 @@ namespace eval kowcompsizer::model {
     # Input step of the decision-time figure
     variable step_v 1e-3
 
+    # Longest idle with en low after which the controller starts a
+    # conversion without its warm-up
+    variable idle_s 100e-6
+
     # Solver tolerances, in volts and in decades of current
     variable tolerance_v 1e-7
     variable tolerance_decades 1e-6
 
-    # State of one evaluation: the cell's devices, the corner and its lookups
+    # State of one evaluation: the cell's devices, its topology, the corner
+    # and its lookups
     variable cell
+    variable topology
     variable corner
     variable memo
+
+    # The two half stacks of the latch cut are solved as one, which is exact
+    # at the symmetric frozen point, so their middle nets are one net here
+    variable alias {cut_n cut_p}
+}
+
+# Branches of a topology that have devices in it, with the bias and the inputs
+proc kowcompsizer::model::branches_of {topology} {
+    variable branches
+    set names {}
+    foreach {name group type drain gate source body} [kowcompsizer::topology::instances_of $topology] {
+        lappend names $name
+    }
+    set kept [dict create]
+    dict for {branch devices} $branches {
+        set present {}
+        foreach device $devices {
+            if {$device in $names} {
+                lappend present $device
+            }
+        }
+        if {![llength $devices] || [llength $present]} {
+            dict set kept $branch $present
+        }
+    }
+    return $kept
 }
 
 proc kowcompsizer::model::fail {message} {
@@ -51,15 +83,61 @@ proc kowcompsizer::model::fail {message} {
 
 proc kowcompsizer::model::load_cell {record} {
     variable cell
+    variable topology
+    variable alias
     set cell [dict create]
+    set topology [kowcompsizer::topology::of $record]
     set devices [dict get $record devices]
-    foreach {name group type drain gate source bulk} $kowcompsizer::topology::instances {
+    foreach {name group type drain gate source bulk} [kowcompsizer::topology::instances_of $topology] {
         set size [dict get $devices $group]
-        dict set cell $name [dict create group $group type $type \
-            d $drain g $gate s $source b $bulk \
-            w [dict get $size w] l [dict get $size l] nf [dict get $size nf]]
+        set nets [dict create d $drain g $gate s $source b $bulk]
+        dict set cell $name [dict merge [dict create group $group type $type] $nets \
+            [dict map {terminal net} $nets {
+                expr {[dict exists $alias $net] ? [dict get $alias $net] : $net}
+            }] \
+            [dict create nets $nets w [dict get $size w] l [dict get $size l] nf [dict get $size nf]]]
     }
     return $cell
+}
+
+# Net of the clock switch's and the reset pfets' gates
+proc kowcompsizer::model::reset_net {} {
+    variable topology
+    expr {[dict get $topology clock] eq "cell" ? "rst" : "clk"}
+}
+
+# Series chain from the tail node to vss, optionally from the latch nodes
+proc kowcompsizer::model::tail_chain {{from_latch 0}} {
+    variable topology
+    set chain {}
+    if {$from_latch} {
+        lappend chain {{xlatch_np xlatch_nn} dip} {{xpair_p1 xpair_p2 xpair_p3 xpair_p4} tail}
+    } else {
+        lappend chain {{xpair_p1 xpair_p2 xpair_p3 xpair_p4 xpair_n1 xpair_n2 xpair_n3 xpair_n4} tail}
+    }
+    lappend chain {xsw_clk tail_a}
+    if {[dict get $topology tail_cut] eq "nor"} {
+        lappend chain {xsw_cut tail_b}
+    } else {
+        lappend chain {{xcut_p1 xcut_n1} cut_p} {{xcut_p2 xcut_n2} tail_b}
+    }
+    lappend chain {xmirror_tail tail_s} {xsw_tail_en vss}
+}
+
+# Static gates that a topology has, of those named
+proc kowcompsizer::model::gates_of {names} {
+    variable topology
+    set gates {}
+    foreach name $names {
+        if {$name in {rst_b rst} && [dict get $topology clock] ne "cell"} {
+            continue
+        }
+        if {$name eq "go" && [dict get $topology tail_cut] ne "nor"} {
+            continue
+        }
+        lappend gates $name
+    }
+    return $gates
 }
 
 # One device at the node voltages: the current from drain to source through
@@ -97,6 +175,10 @@ proc kowcompsizer::model::device {name nodes} {
     set finger [dict get $device w]
     set length [dict get $device l]
     set fingers [dict get $device nf]
+
+    # A gate driven further below its source than the table reaches is
+    # taken at the table's edge, where the device is already deep off
+    set vgs [expr {max($vgs, [lindex $kowcompsizer::lut::vgs_sweep 0])}]
 
     set key [list $corner $table $finger $length $vgs $vds $vsb]
     if {![info exists memo($key)]} {
@@ -440,6 +522,8 @@ proc kowcompsizer::model::crossover_charge {pull_up pull_down input output nodes
 
 proc kowcompsizer::model::point {record scale vdd wiring} {
     variable cell
+    variable topology
+    variable alias
     variable step_v
 
     set spec [dict get $record spec]
@@ -460,7 +544,10 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     }
 
     # rst and rst_b with clk and en high
-    lassign [solve_gates $nodes $vdd {rst_b rst}] nodes
+    set reset_net [reset_net]
+    set gated [expr {[dict get $topology clock] eq "cell"}]
+    set nor_cut [expr {[dict get $topology tail_cut] eq "nor"}]
+    lassign [solve_gates $nodes $vdd [gates_of {rst_b rst}]] nodes
 
     # Latch pfet threshold, from the table at the latch node's operating region
     set threshold [dict get [device xlatch_pp [dict merge $nodes \
@@ -478,12 +565,8 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     dict set nodes din [expr {$latch_level - 0.6}]
     set share 0.8
     for {set pass 0} {$pass < 4} {incr pass} {
-        lassign [solve_gates $nodes $vdd {outp outn go}] nodes
-        set tail_chain {
-            {{xpair_p1 xpair_p2 xpair_p3 xpair_p4 xpair_n1 xpair_n2 xpair_n3 xpair_n4} tail}
-            {xsw_clk tail_a} {xsw_cut tail_b} {xmirror_tail tail_s} {xsw_tail_en vss}
-        }
-        lassign [chain $tail_chain $nodes $vdd] tail_current nodes
+        lassign [solve_gates $nodes $vdd [gates_of {outp outn go}]] nodes
+        lassign [chain [tail_chain] $nodes $vdd] tail_current nodes
         set half_current [expr {0.5 * $tail_current}]
         foreach {side latch drain} {dip xlatch_np lp din xlatch_nn ln} {
             dict set nodes $side [solve_net $side $latch $side [expr {$share * $half_current}] \
@@ -501,7 +584,7 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     set c_out [expr {[net_capacitance outp $nodes $wiring] + $load}]
     set c_go [net_capacitance go $nodes $wiring]
     set c_nor_m [net_capacitance nor_m $nodes $wiring]
-    set c_rst [net_capacitance rst $nodes $wiring]
+    set c_rst [net_capacitance $reset_net $nodes $wiring]
     set c_rst_b [net_capacitance rst_b $nodes $wiring]
     set c_clk [net_capacitance clk $nodes $wiring]
     set c_en [net_capacitance en $nodes $wiring]
@@ -558,7 +641,7 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     # push its drain share onto the latch nodes. The integration nodes fall
     # alone until the latch nfets pass their share, then both fall together
     # until the latch nodes are a pfet threshold below vdd.
-    set pushed [device_charge xreset_lp cgd rst [dict merge $nodes [dict create lp $vdd]] 0.0 $vdd]
+    set pushed [device_charge xreset_lp cgd $reset_net [dict merge $nodes [dict create lp $vdd]] 0.0 $vdd]
     set lift [expr {$pushed / $c_latch}]
     set start [dict merge $nodes [dict create lp $vdd ln $vdd]]
     set turn_on [solve_net dip xlatch_np dip [expr {$share * $half_current}] $start 0.0 $vdd]
@@ -566,11 +649,25 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     if {$drive <= 0} {
         fail "leakage of [format %.3g $leak_lp] A on a latch node exceeds half the tail current"
     }
+    # When the clock switch closes, the tail falls from its reset level to
+    # the frozen point and the pair's channel forms. Its drain takes the
+    # Ward-Dutton share of 0.4 of that charge from the integration node,
+    # which so starts above its precharge.
+    set forming [dict merge $nodes [dict create dip $precharge din $precharge]]
+    set channel [expr {$units * [device_charge xpair_p1 cgs tail $forming $tail_v $tail_reset]}]
+    set kick [expr {0.4 * $channel / $c_integration}]
+
+    # The difference of the two sides grows on the integration node alone
+    # until the latch nfets turn on, and on both nodes during the common
+    # fall, so the gain is gm/ID times the swing of both phases. The timing
+    # leaves the kick out, and with it the lift of the mirror gate at the
+    # same edge, which shortens the integration about as much.
     set common [expr {$lift + $threshold}]
+    set alone [expr {max(0.0, $precharge + $kick - $turn_on)}]
     set charge [expr {$c_integration * max(0.0, $precharge - $turn_on)
         + ($c_latch + $c_integration) * $common}]
     set t_integration [expr {$charge / $drive}]
-    set gain [expr {$gm_side * $t_integration / ($c_latch + $c_integration)}]
+    set gain [expr {$gm_side / $drive * ($alone + $common)}]
 
     # Regeneration from the end of the common fall
     set regeneration [dict merge $nodes [dict create \
@@ -620,10 +717,13 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     set t_buffer $time
 
     # Clock to rst: rst_b falls through the NAND's nfet stack, then rst rises
-    set rise [dict merge $nodes [dict create rst_b 0.0 rst [expr {0.5 * $vdd}]]]
-    set fall [dict merge $nodes [dict create rst_b [expr {0.5 * $vdd}] nand_m 0.0 rst 0.0]]
-    set t_gating [expr {$c_rst_b * 0.5 * $vdd / (0.5 * [dict get [device xnand_n1 $fall] id])
-        + $c_rst * 0.5 * $vdd / [dict get [device xrst_p $rise] id]}]
+    set t_gating 0.0
+    if {$gated} {
+        set rise [dict merge $nodes [dict create rst_b 0.0 rst [expr {0.5 * $vdd}]]]
+        set fall [dict merge $nodes [dict create rst_b [expr {0.5 * $vdd}] nand_m 0.0 rst 0.0]]
+        set t_gating [expr {$c_rst_b * 0.5 * $vdd / (0.5 * [dict get [device xnand_n1 $fall] id])
+            + $c_rst * 0.5 * $vdd / [dict get [device xrst_p $rise] id]}]
+    }
 
     set tdec [expr {$t_gating + $t_integration + $t_regeneration + $t_buffer}]
 
@@ -649,7 +749,14 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     # Once the tail is cut, the winning latch and integration nodes share
     # their charge with the tail node, the losing integration node and the
     # mirror drain's neighbour, and all settle at one level
-    set cut_level [expr {max($tail_v, $trip - $slope * $t_buffer)}]
+    # The NOR cuts the tail once the output has switched. The latch cut
+    # opens as the winning node falls to a threshold above the mirror drain.
+    if {$nor_cut} {
+        set cut_level [expr {max($tail_v, $trip - $slope * $t_buffer)}]
+    } else {
+        set cut_vth [dict get [device xcut_n2 $frozen] vth]
+        set cut_level [expr {max($tail_v, min($trip, [dict get $frozen tail_b] + $cut_vth))}]
+    }
     set c_winner [expr {$c_latch + $c_integration}]
     set c_rest [expr {$c_tail + $c_integration + [net_capacitance tail_a $frozen $wiring]}]
     set end_level [expr {($c_winner * $cut_level + $c_rest * $tail_v) / ($c_winner + $c_rest)}]
@@ -670,6 +777,7 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     set rise_rate [list apply {{nodes c_latch volts} {
         dict set nodes lp $volts
         dict set nodes rst 0.0
+        dict set nodes clk 0.0
         expr {max(1e3, [dict get [kowcompsizer::model::device xreset_lp $nodes] id] / $c_latch)}
     }} $nodes $c_latch]
     set crossing [dict merge $nodes [dict create outp [expr {0.5 * $vdd}]]]
@@ -710,21 +818,24 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     # the rst driver while rst_b slews, the off NAND pfets while rst_b is low
     # and the off rst pfet while rst is low. The NAND's own crossover depends
     # on the clk edge, which the record does not hold, so it is left out.
-    set evaluate [dict merge $nodes [dict create rst_b 0.0 rst $vdd]]
-    set q_gating [expr {[swing_charge rst_b [dict merge $resting [dict create rst $vdd]] 0.0 $vdd $wiring]
-        + [swing_charge rst [dict merge $evaluate [dict create rst_b 0.0]] 0.0 $vdd $wiring]}]
-    set rst_b_fall [expr {0.5 * [dict get [device xnand_n1 $fall] id] / $c_rst_b}]
-    set rst_b_rise [expr {[dict get [device xnand_p1 [dict merge $nodes \
-        [dict create clk 0.0 rst_b [expr {0.5 * $vdd}]]]] id] / $c_rst_b}]
-    set driving [dict merge $nodes [dict create rst [expr {0.5 * $vdd}]]]
-    set q_driver [expr {
-        [crossover_charge xrst_p xrst_n rst_b rst $driving $vdd [list apply {{rate volts} {return $rate}} $rst_b_fall]]
-        + [crossover_charge xrst_p xrst_n rst_b rst $driving $vdd [list apply {{rate volts} {return $rate}} $rst_b_rise]]}]
-    set q_gating [expr {$q_gating + $q_driver}]
-    set q_gating_leak [expr {$half_period * ([off_current xnand_p1 $evaluate] + [off_current xnand_p2 $evaluate])
-        + $half_period * [off_current xrst_p $resting]}]
-    dict set energy clock_gating [expr {$vdd * ($q_gating + $q_gating_leak)
-        + $vdd * [dict get $powerdown_branches clock_gating] * $sample_share}]
+    set q_driver 0.0
+    if {$gated} {
+        set evaluate [dict merge $nodes [dict create rst_b 0.0 rst $vdd]]
+        set q_gating [expr {[swing_charge rst_b [dict merge $resting [dict create rst $vdd]] 0.0 $vdd $wiring]
+            + [swing_charge rst [dict merge $evaluate [dict create rst_b 0.0]] 0.0 $vdd $wiring]}]
+        set rst_b_fall [expr {0.5 * [dict get [device xnand_n1 $fall] id] / $c_rst_b}]
+        set rst_b_rise [expr {[dict get [device xnand_p1 [dict merge $nodes \
+            [dict create clk 0.0 rst_b [expr {0.5 * $vdd}]]]] id] / $c_rst_b}]
+        set driving [dict merge $nodes [dict create rst [expr {0.5 * $vdd}]]]
+        set q_driver [expr {
+            [crossover_charge xrst_p xrst_n rst_b rst $driving $vdd [list apply {{rate volts} {return $rate}} $rst_b_fall]]
+            + [crossover_charge xrst_p xrst_n rst_b rst $driving $vdd [list apply {{rate volts} {return $rate}} $rst_b_rise]]}]
+        set q_gating [expr {$q_gating + $q_driver}]
+        set q_gating_leak [expr {$half_period * ([off_current xnand_p1 $evaluate] + [off_current xnand_p2 $evaluate])
+            + $half_period * [off_current xrst_p $resting]}]
+        dict set energy clock_gating [expr {$vdd * ($q_gating + $q_gating_leak)
+            + $vdd * [dict get $powerdown_branches clock_gating] * $sample_share}]
+    }
 
     # Latch pfets: the losing latch node lifted back from its lowest level,
     # both pfets conducting into the falling latch nodes before regeneration,
@@ -771,43 +882,57 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     # had pulled it down. Then crossover while an output rises and falls,
     # and the off nfets while go is high. The pfet tables end at 0.3 V of
     # body bias, so the series pfet's channel is taken with its source at vdd.
-    set nor_low [expr {abs([dict get [device xnor_p2 $resting] vth])}]
-    set output_rise [expr {[dict get [device xbuf_pn [dict merge $nodes \
-        [dict create ln $cut_level outn [expr {0.5 * $vdd}]]]] id] / $c_out}]
-    set output_fall [expr {[dict get [device xbuf_nn [dict merge $nodes \
-        [dict create ln $vdd outn [expr {0.5 * $vdd}]]]] id] / $c_out}]
-    set switching [dict merge $resting [dict create outp 0.0]]
-    set q_nor_crossover [expr {
-        [crossover_charge xnor_p2 xnor_n2 outn go $switching $vdd [list apply {{rate volts} {return $rate}} $output_rise]]
-        + [crossover_charge xnor_p2 xnor_n2 outn go $switching $vdd [list apply {{rate volts} {return $rate}} $output_fall]]}]
-    set high_nor_m [dict merge $resting [dict create go 0.0 outn $vdd]]
-    set q_channel [device_charge xnor_p2 cgs outn $high_nor_m 0.0 $vdd]
-    set q_go [swing_charge go [dict merge $high_nor_m [dict create outn 0.0]] 0.0 $vdd $wiring]
-    set q_nor_m [swing_charge nor_m $resting $nor_low $vdd $wiring]
-    set q_nor [expr {$q_go + 0.5 * ($q_channel + $q_nor_m) + $q_nor_crossover
-        + $half_period * ([off_current xnor_n1 $resting] + [off_current xnor_n2 $resting])}]
-    dict set energy nor [expr {$vdd * $q_nor + $vdd * [dict get $powerdown_branches nor] * $sample_share}]
+    set q_nor_crossover 0.0
+    if {$nor_cut} {
+        set nor_low [expr {abs([dict get [device xnor_p2 $resting] vth])}]
+        set output_rise [expr {[dict get [device xbuf_pn [dict merge $nodes \
+            [dict create ln $cut_level outn [expr {0.5 * $vdd}]]]] id] / $c_out}]
+        set output_fall [expr {[dict get [device xbuf_nn [dict merge $nodes \
+            [dict create ln $vdd outn [expr {0.5 * $vdd}]]]] id] / $c_out}]
+        set switching [dict merge $resting [dict create outp 0.0]]
+        set q_nor_crossover [expr {
+            [crossover_charge xnor_p2 xnor_n2 outn go $switching $vdd [list apply {{rate volts} {return $rate}} $output_rise]]
+            + [crossover_charge xnor_p2 xnor_n2 outn go $switching $vdd [list apply {{rate volts} {return $rate}} $output_fall]]}]
+        set high_nor_m [dict merge $resting [dict create go 0.0 outn $vdd]]
+        set q_channel [device_charge xnor_p2 cgs outn $high_nor_m 0.0 $vdd]
+        set q_go [swing_charge go [dict merge $high_nor_m [dict create outn 0.0]] 0.0 $vdd $wiring]
+        set q_nor_m [swing_charge nor_m $resting $nor_low $vdd $wiring]
+        set q_nor [expr {$q_go + 0.5 * ($q_channel + $q_nor_m) + $q_nor_crossover
+            + $half_period * ([off_current xnor_n1 $resting] + [off_current xnor_n2 $resting])}]
+        dict set energy nor [expr {$vdd * $q_nor + $vdd * [dict get $powerdown_branches nor] * $sample_share}]
+    }
 
     # Bias reference while it is valid, over the eight compare periods
     dict set energy bias [expr {$ibias * $vdd * ($decisions * $period - $valid) / $decisions}]
 
-    # clk rises in all nine periods and en once per conversion
+    # clk rises in all nine periods, or only in the eight compare periods
+    # where the controller holds it low while en is low, and en once per
+    # conversion
+    set clk_rises [expr {$gated ? 9.0 : 8.0}]
     set q_clk [swing_charge clk [dict merge $resting [dict create rst_b $vdd]] 0.0 $vdd $wiring]
     set q_en [swing_charge en [dict merge $resting [dict create en 0.0]] 0.0 $vdd $wiring]
-    dict set energy inputs [expr {$vdd * ($q_clk * 9.0 + $q_en) / $decisions}]
+    dict set energy inputs [expr {$vdd * ($q_clk * $clk_rises + $q_en) / $decisions}]
 
     set total 0.0
     dict for {name value} $energy {
         set total [expr {$total + $value}]
     }
 
+    # Nets that the solver took as one get their voltage back under each name
+    foreach {name same} $alias {
+        if {[dict exists $frozen $same]} {
+            dict set frozen $name [dict get $frozen $same]
+        }
+    }
+
     # Devices at the frozen point
     set devices [dict create]
     dict for {name device} $cell {
         set values [device $name $frozen]
+        set nets [dict get $device nets]
         dict set devices $name [dict create \
             group [dict get $device group] type [dict get $device type] \
-            d [dict get $device d] g [dict get $device g] s [dict get $device s] b [dict get $device b] \
+            d [dict get $nets d] g [dict get $nets g] s [dict get $nets s] b [dict get $nets b] \
             w [dict get $device w] l [dict get $device l] nf [dict get $device nf] \
             id [dict get $values id] gm [dict get $values gm]]
     }
@@ -832,6 +957,7 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
             latch_threshold_v $threshold \
             gate_lift_v $gate_lift \
             precharge_v $precharge \
+            kick_v $kick \
             tail_reset_v $tail_reset \
             turn_on_v $turn_on \
             lift_v $lift \
@@ -910,26 +1036,45 @@ proc kowcompsizer::model::pelgrom {coefficient group units} {
 # Supply current with en and clk low: every static path from vdd to vss,
 # split by energy branch
 proc kowcompsizer::model::powerdown {nodes vdd} {
+    variable topology
     set nodes [dict merge $nodes [dict create clk 0.0 en 0.0 lp $vdd ln $vdd]]
-    lassign [solve_gates $nodes $vdd {rst_b rst outp outn go}] nodes currents
+    lassign [solve_gates $nodes $vdd [gates_of {rst_b rst outp outn go}]] nodes currents
     set branches [dict create \
         buffers [expr {[dict get $currents outp] + [dict get $currents outn]}] \
-        clock_gating [expr {[dict get $currents rst_b] + [dict get $currents rst]}] \
-        nor [dict get $currents go]]
+        clock_gating 0.0 nor 0.0]
+    if {[dict get $topology clock] eq "cell"} {
+        dict set branches clock_gating [expr {[dict get $currents rst_b] + [dict get $currents rst]}]
+    }
+    if {[dict get $topology tail_cut] eq "nor"} {
+        dict set branches nor [dict get $currents go]
+    }
 
     # The tail path has its clock switch and its en switch off in series
-    set tail_chain {
-        {{xlatch_np xlatch_nn} dip} {{xpair_p1 xpair_p2 xpair_p3 xpair_p4} tail}
-        {xsw_clk tail_a} {xsw_cut tail_b} {xmirror_tail tail_s} {xsw_tail_en vss}
-    }
     dict set nodes din $vdd
-    lassign [chain $tail_chain $nodes $vdd] tail
+    lassign [chain [tail_chain 1] $nodes $vdd] tail
     dict set branches reset $tail
     set total 0.0
     dict for {name value} $branches {
         set total [expr {$total + $value}]
     }
     list $total $branches
+}
+
+# Droop of the held mirror gate over the longest idle. With en low the gate
+# loses charge only through the diode into its off en switch, so the gate's
+# capacitance discharges at that leakage, which is taken as constant.
+proc kowcompsizer::model::startup {nodes vdd wiring} {
+    variable idle_s
+    set held [dict merge $nodes [dict create en 0.0 clk 0.0 lp $vdd ln $vdd]]
+    lassign [chain {{xmirror_diode diode_s} {xsw_diode_en vss}} $held $vdd] leak held
+    set capacitance [net_capacitance ibias $held $wiring]
+    set droop [expr {$leak * $idle_s / $capacitance}]
+    dict create \
+        gate_v [dict get $nodes ibias] \
+        leak_a $leak \
+        c_gate_f $capacitance \
+        droop_v $droop \
+        fraction [expr {$droop / [dict get $nodes ibias]}]
 }
 
 # Supply of a table corner: the sign-off corner of the same name, else the
@@ -954,6 +1099,7 @@ proc kowcompsizer::model::predict {args} {
         -wiring {} \
         -corners [dict keys $kowcompsizer::lut::corners] \
         -scales $scales \
+        -area 1 \
         -progress {}] $args]
     set record [kowcompsizer::record::load [dict get $options -record]]
     set limits [kowcompsizer::spec::limits [dict get $options -limits]]
@@ -961,7 +1107,10 @@ proc kowcompsizer::model::predict {args} {
     set nominal [dict get $record spec vdd]
 
     set result [dict create cell [dict get $record cell] record [dict get $options -record] \
-        scales [dict get $options -scales] area [kowcompsizer::area::box $record]]
+        scales [dict get $options -scales]]
+    if {[dict get $options -area]} {
+        dict set result area [kowcompsizer::area::box $record]
+    }
     foreach name [dict get $options -corners] {
         if {![dict exists $kowcompsizer::lut::corners $name]} {
             fail "no table corner $name"
@@ -974,7 +1123,9 @@ proc kowcompsizer::model::predict {args} {
         foreach scale [dict get $options -scales] {
             dict set points $scale [point $record $scale $vdd [dict get $options -wiring]]
         }
-        dict set entry powerdown_a [lindex [powerdown [dict get $points [lindex [dict keys $points] 0] nodes] $vdd] 0]
+        set first [dict get $points [lindex [dict keys $points] 0] nodes]
+        dict set entry powerdown_a [lindex [powerdown $first $vdd] 0]
+        dict set entry startup [startup $first $vdd [dict get $options -wiring]]
         dict set entry points $points
         dict set result corners $name $entry
         if {[llength [dict get $options -progress]]} {
@@ -1097,7 +1248,9 @@ proc kowcompsizer::model::to_json {result} {
         }
         set parts {}
         dict for {key value} $entry {
-            if {$key ne "points"} {
+            if {$key eq "startup"} {
+                lappend parts "[json_key $key]:[flat_object $value]"
+            } elseif {$key ne "points"} {
                 lappend parts "[json_key $key]:[json_value $value]"
             }
         }
@@ -1108,8 +1261,10 @@ proc kowcompsizer::model::to_json {result} {
         "\"cell\":[json_value [dict get $result cell]]" \
         "\"record\":[json_value [dict get $result record]]" \
         "\"scales\":\[[join [lmap scale [dict get $result scales] {json_value $scale}] ,]\]" \
-        "\"area\":[flat_object [dict get $result area]]" \
         "\"corners\":\{[join $corners ,]\}"]
+    if {[dict exists $result area]} {
+        set parts [linsert $parts 3 "\"area\":[flat_object [dict get $result area]]"]
+    }
     return "\{[join $parts ,]\}\n"
 }
 
@@ -1122,16 +1277,36 @@ proc kowcompsizer::model::flat_object {dictionary} {
 }
 
 proc kowcompsizer::model::command {arguments} {
-    set options [kowcompsizer::options $arguments \
-        {--record design/comparator_800k/sizing.json --wiring "" --out build/predict}]
+    variable scales
+    set options [kowcompsizer::options $arguments [dict create \
+        --record design/comparator_800k/sizing.json --wiring "" --wiring-estimate "" \
+        --corners [join [dict keys $kowcompsizer::lut::corners] ,] --scales [join $scales ,] \
+        --area yes --out build/predict]]
     set wiring {}
+    if {[dict get $options --wiring] ne "" && [dict get $options --wiring-estimate] ne ""} {
+        fail "--wiring and --wiring-estimate cannot both be given"
+    }
     if {[dict get $options --wiring] ne ""} {
         set wiring [read_wiring [dict get $options --wiring]]
     }
+    if {[dict get $options --wiring-estimate] ne ""} {
+        set wiring [dict get [kowcompsizer::spec::read [dict get $options --wiring-estimate]] wiring]
+    }
+    if {[dict get $options --area] ni {yes no}} {
+        fail "--area must be yes or no"
+    }
+    set corners [split [dict get $options --corners] ,]
+    set point_scales [split [dict get $options --scales] ,]
+    foreach scale $point_scales {
+        if {![string is double -strict $scale] || $scale <= 0} {
+            fail "--scales: \"$scale\" is not a positive number"
+        }
+    }
     set started [clock milliseconds]
     set result [predict -record [dict get $options --record] -wiring $wiring \
+        -corners $corners -scales $point_scales -area [expr {[dict get $options --area] eq "yes"}] \
         -progress [list apply {{started name entry} {
-            set point [dict get $entry points 1.0 figures]
+            set point [dict get $entry points [lindex [dict keys [dict get $entry points]] 0] figures]
             puts stderr [format "kowcompsizer predict: %-8s vdd %.2f V  tail %.0f nA  tdec %.1f ns\
                 energy %.0f fJ  (%.1f s)" $name [dict get $entry vdd] \
                 [expr {1e9 * [dict get $point tail_a]}] [expr {1e9 * [dict get $point tdec_s]}] \
@@ -1147,9 +1322,11 @@ proc kowcompsizer::model::command {arguments} {
         lappend powerdown [format "%s %.3g" $name [expr {1e9 * [dict get $entry powerdown_a]}]]
     }
     puts "powered down (nA): [join $powerdown {, }]"
-    set area [dict get $result area]
-    puts [format "area: %.2f um x %.2f um = %.0f um2" [dict get $area width_um] \
-        [dict get $area height_um] [dict get $area area_um2]]
+    if {[dict exists $result area]} {
+        set area [dict get $result area]
+        puts [format "area: %.2f um x %.2f um = %.0f um2" [dict get $area width_um] \
+            [dict get $area height_um] [dict get $area area_um2]]
+    }
 
     file mkdir [dict get $options --out]
     set path [file join [dict get $options --out] [dict get $result cell].json]

@@ -1,7 +1,9 @@
 # Sizing record: reading and checks
 
 namespace eval kowcompsizer::record {
-    variable top_keys {cell origin spec bias devices}
+    # The sizer also writes what it predicted and the tables' headers, which
+    # no view reads
+    variable top_keys {cell origin spec bias topology devices predicted tables}
     variable required_top_keys {cell spec bias devices}
 
     # Kind of every spec and bias value: number, positive or count
@@ -149,13 +151,44 @@ proc kowcompsizer::record::check {record kinds} {
         }
     }
 
-    if {[dict exists $record devices]} {
-        lappend problems {*}[device_problems [dict get $record devices] [kind $kinds devices]]
+    set topology $kowcompsizer::topology::first_cut
+    if {[dict exists $record topology]} {
+        set found [topology_problems [dict get $record topology] [kind $kinds topology]]
+        if {[llength $found]} {
+            lappend problems {*}$found
+            set topology {}
+        } else {
+            set topology [dict get $record topology]
+        }
+    }
+    if {[dict exists $record devices] && [llength $topology]} {
+        lappend problems {*}[device_problems [dict get $record devices] [kind $kinds devices] $topology]
+    }
+    foreach section {predicted tables} {
+        if {[dict exists $record $section] && ![is_object [kind $kinds $section]]} {
+            lappend problems "$section is not an object"
+        }
     }
     return $problems
 }
 
-proc kowcompsizer::record::device_problems {devices kinds} {
+proc kowcompsizer::record::topology_problems {topology kinds} {
+    if {![is_object $kinds]} {
+        return [list "topology is not an object"]
+    }
+    set problems {}
+    dict for {key value} $topology {
+        if {[kind $kinds $key] ne "string"} {
+            lappend problems "topology.$key is not a string but a JSON [kind $kinds $key]"
+        }
+    }
+    if {[llength $problems]} {
+        return $problems
+    }
+    kowcompsizer::topology::problems $topology
+}
+
+proc kowcompsizer::record::device_problems {devices kinds topology} {
     variable finger_widths
     variable minimum_length
     variable pair_units
@@ -163,7 +196,7 @@ proc kowcompsizer::record::device_problems {devices kinds} {
     if {![is_object $kinds]} {
         return [list "devices is not an object"]
     }
-    set groups $kowcompsizer::topology::groups
+    set groups [kowcompsizer::topology::groups_of $topology]
     set names [dict keys $groups]
     set problems [key_problems devices. $devices $names $names]
 
@@ -264,4 +297,81 @@ proc kowcompsizer::record::in_set {value members} {
         }
     }
     return 0
+}
+
+# JSON text of a record in the key order of the committed one. Values of
+# predicted are numbers or objects of numbers, and tables holds JSON text
+# that is written as it is.
+proc kowcompsizer::record::to_json {record} {
+    set members {}
+    foreach key {cell origin} {
+        if {[dict exists $record $key]} {
+            lappend members "  [json_string $key]: [json_string [dict get $record $key]]"
+        }
+    }
+    foreach key {spec bias} {
+        set fields {}
+        dict for {name value} [dict get $record $key] {
+            lappend fields "    [json_string $name]: [json_number $value]"
+        }
+        lappend members "  [json_string $key]: \{\n[join $fields ,\n]\n  \}"
+    }
+    if {[dict exists $record topology]} {
+        set fields {}
+        dict for {name value} [dict get $record topology] {
+            lappend fields "[json_string $name]: [json_string $value]"
+        }
+        lappend members "  \"topology\": \{[join $fields {, }]\}"
+    }
+    set groups {}
+    dict for {group sizes} [dict get $record devices] {
+        set fields {}
+        dict for {name value} $sizes {
+            lappend fields "[json_string $name]: [json_number $value]"
+        }
+        lappend groups "    [json_string $group]: \{[join $fields {, }]\}"
+    }
+    lappend members "  \"devices\": \{\n[join $groups ,\n]\n  \}"
+    if {[dict exists $record predicted]} {
+        lappend members "  \"predicted\": [json_tree [dict get $record predicted] 2]"
+    }
+    if {[dict exists $record tables]} {
+        lappend members "  \"tables\": [dict get $record tables]"
+    }
+    return "\{\n[join $members ,\n]\n\}\n"
+}
+
+proc kowcompsizer::record::json_string {text} {
+    return "\"[string map {\\ \\\\ \" \\\" \n \\n \t \\t} $text]\""
+}
+
+# Numbers as the shortest form that reads back to the same double
+proc kowcompsizer::record::json_number {value} {
+    if {[string is entier -strict $value]} {
+        return [expr {$value}]
+    }
+    if {![string is double -strict $value] || !(abs($value) < Inf)} {
+        return -code error -errorcode {KOWCOMPSIZER RECORD} "\"$value\" is not a finite number"
+    }
+    set text [format %.6g $value]
+    if {[regexp {^-?[0-9]+e} $text]} {
+        regsub {e} $text {.0e} text
+    }
+    regsub {e\+0*([0-9])} $text {e\1} text
+    regsub {e-0*([0-9])} $text {e-\1} text
+    return $text
+}
+
+# Nested dict of numbers, one level per line
+proc kowcompsizer::record::json_tree {tree depth} {
+    set indent [string repeat " " [expr {2 * $depth + 2}]]
+    set fields {}
+    dict for {name value} $tree {
+        if {[llength $value] > 1} {
+            lappend fields "$indent[json_string $name]: [json_tree $value [expr {$depth + 1}]]"
+        } else {
+            lappend fields "$indent[json_string $name]: [json_number $value]"
+        }
+    }
+    return "\{\n[join $fields ,\n]\n[string repeat " " [expr {2 * $depth}]]\}"
 }

@@ -20,6 +20,20 @@ namespace eval kowcompsizer::spec {
     }
     variable most_bits 16
 
+    # Keys that only the sizer needs. The targets are fractions of the
+    # limits, and of half the tail current for the leakage on a latch node.
+    variable sizer_keys {kit targets wiring search}
+    variable required_sizer_keys {kit targets wiring}
+    variable target_keys {
+        offset_sigma      fraction
+        decision_time     fraction
+        energy            fraction
+        powerdown_current fraction
+        area              fraction
+        leakage           fraction
+        startup           fraction
+    }
+
     # Columns every row of the limits file must have
     variable limit_columns {name}
     variable corner_columns {name process vdd temp}
@@ -113,7 +127,8 @@ proc kowcompsizer::spec::check {spec} {
     variable keys
     variable paper_keys
 
-    set problems [key_problems "" $spec $keys]
+    variable sizer_keys
+    set problems [key_problems "" [dict remove $spec {*}$sizer_keys] $keys]
     dict for {key kind} $keys {
         if {![dict exists $spec $key]} {
             continue
@@ -156,6 +171,62 @@ proc kowcompsizer::spec::check {spec} {
         set vcm [dict get $spec vcm]
         if {[is_number $vdd] && [is_number $vcm] && ($vcm < 0 || $vcm > $vdd)} {
             lappend problems "vcm is $vcm, must be between 0 and vdd ($vdd)"
+        }
+    }
+    return $problems
+}
+
+# Problems of the keys that the sizer needs, one sentence each
+proc kowcompsizer::spec::sizer_problems {spec} {
+    variable required_sizer_keys
+    variable target_keys
+    set problems {}
+    foreach key $required_sizer_keys {
+        if {![dict exists $spec $key]} {
+            lappend problems "no key $key"
+        }
+    }
+    if {[dict exists $spec kit]} {
+        if {[catch {kowcompsizer::lut::kit_library [dict get $spec kit]} message]} {
+            lappend problems $message
+        }
+    }
+    if {[dict exists $spec targets]} {
+        set targets [dict get $spec targets]
+        set problem [dict_problem targets $targets]
+        if {$problem ne ""} {
+            lappend problems $problem
+        } else {
+            lappend problems {*}[key_problems targets. $targets $target_keys]
+            dict for {name value} $targets {
+                if {![dict exists $target_keys $name]} {
+                    continue
+                }
+                set found [value_problems targets.$name $value positive]
+                if {![llength $found] && $value > 1} {
+                    set found [list "targets.$name is $value, must be a fraction of its limit (at most 1)"]
+                }
+                lappend problems {*}$found
+            }
+        }
+    }
+    if {[dict exists $spec wiring]} {
+        set wiring [dict get $spec wiring]
+        set problem [dict_problem wiring $wiring]
+        if {$problem ne ""} {
+            lappend problems $problem
+        } else {
+            dict for {net value} $wiring {
+                if {![regexp {^[a-z][a-z0-9_]*$} $net]} {
+                    lappend problems "wiring: \"$net\" is not a net name"
+                    continue
+                }
+                set found [value_problems wiring.$net $value number]
+                if {![llength $found] && $value < 0} {
+                    set found [list "wiring.$net is $value, must not be negative"]
+                }
+                lappend problems {*}$found
+            }
         }
     }
     return $problems

@@ -49,7 +49,8 @@ proc kowcompsizer::views::netlist {record source} {
 
     set lines [list "* $cell, written by kowcompsizer views from $source"]
     lappend lines ".subckt $cell $ports"
-    foreach {name group type drain gate source_net body} $kowcompsizer::topology::instances {
+    foreach {name group type drain gate source_net body} [kowcompsizer::topology::instances_of \
+            [kowcompsizer::topology::of $record]] {
         set sizes [dict get $record devices $group]
         set parameters [device_parameters [dict get $sizes w] [dict get $sizes nf] [dict get $sizes l]]
         lappend lines [join [list $name $drain $gate $source_net $body \
@@ -74,13 +75,21 @@ proc kowcompsizer::views::bench_param {record source} {
     return [join $lines \n]\n
 }
 
+# The layout script draws the instances listed here, the same list that the
+# netlist is written from, and stops on any that it does not draw.
 proc kowcompsizer::views::layout_params {record} {
     set cell [dict get $record cell]
+    set topology [kowcompsizer::topology::of $record]
     set lines [list \
         "# layout parameters of $cell, written by kowcompsizer views from the sizing record" \
         "set cell $cell" \
-        "set devices \{"]
-    dict for {group keys} $kowcompsizer::topology::groups {
+        "set topology \{$topology\}" \
+        "set instances \{"]
+    foreach {name group type drain gate source body} [kowcompsizer::topology::instances_of $topology] {
+        lappend lines "    $name {group $group type $type d $drain g $gate s $source b $body}"
+    }
+    lappend lines "\}" "set devices \{"
+    dict for {group keys} [kowcompsizer::topology::groups_of $topology] {
         set sizes [dict get $record devices $group]
         set values {}
         foreach key $keys {

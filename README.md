@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` runs the main job. It builds the lookup tables, prints the figures of the spec, plots the tables at tt, writes the views of the committed record, runs the layout script in Magic, runs the sign-off and then the prediction check on the sign-off's report. `make test` builds the tables, prints the figures and plots the tables as its first three cases, runs our own tests, and then writes the views, draws the layout, runs the sign-off, the prediction check and the energy study as five more cases. It must pass before a change goes in, and it is what CI runs (`.ci/run`).
+`make` runs the main job. It builds the lookup tables, prints the figures of the spec, plots the tables at tt, sizes the comparator, writes the views of the committed record, runs the layout script in Magic, runs the sign-off and then the prediction check on the sign-off's report. `make test` builds the tables, prints the figures and plots the tables as its first three cases, runs our own tests, and then sizes the comparator, writes the views, draws the layout, runs the sign-off, the prediction check, the mirror-gate study and the energy study as seven more cases. It must pass before a change goes in, and it is what CI runs (`.ci/run`).
 
 The sign-off is done by `signoff`, a tool that must be installed on the machine (it is not part of this repository). Only a run whose last line reads `SIGNOFF PASS` is signed off. Open items that are still allowed to fail are listed in `signoff/pending`, one row each, as a key followed by the reason.
 
@@ -29,7 +29,7 @@ The sign-off is done by `signoff`, a tool that must be installed on the machine 
 
 kowcompsizer and its tests are written in Tcl and run in plain tclsh. The sign-off runs the testbenches in ngspice and LVS in Netgen, and the layout is drawn in Magic. CI installs Tcl, tcllib, make, patch, python3 and gnuplot-nox with apt-get. The EDA tools, the PDK (under `$PDK_ROOT`) and `signoff` come with the machine, and CI only checks that they are there.
 
-The first cut of the design is explained in `doc/first_cut.md`, the lookup tables in `doc/lookup_tables.md`, the latch model in `doc/latch_model.md` and its energy by supply branch in `doc/energy.md`. `make first-cut` runs the small decks in `doc/first_cut/` that check its hand calculation. The project's own table of design-review findings is `doc/design_review.rst`, and `doc/ci_budget.md` records what a CI run costs.
+The sizer and the comparator it sized are explained in `doc/sizing.md`, the hand-sized first cut in `doc/first_cut.md`, the lookup tables in `doc/lookup_tables.md`, the latch model in `doc/latch_model.md` and its energy by supply branch in `doc/energy.md`. `make first-cut` runs the small decks in `doc/first_cut/` that check its hand calculation. The project's own table of design-review findings is `doc/design_review.rst`, and `doc/ci_budget.md` records what a CI run costs.
 
 ## Lookup tables, figures and plots
 
@@ -39,11 +39,17 @@ The first cut of the design is explained in `doc/first_cut.md`, the lookup table
 
 `kowcompsizer plot` (`make plot`) draws gm/ID and ID/W against VGS for every channel length, one PNG each per device, into `build/plots/`. The options are `--corner`, `--vds`, `--vsb`, `--w`, `--tables` and `--out`.
 
+## Sizer
+
+`kowcompsizer size [SPEC] [--out FOLDER] [--jobs N]` (`make size`, with `JOBS` processes, default `nproc`) sizes the comparator of a spec dict (default `spec/comparator_800k.tcl`) against the design targets of its `targets` dict at every table corner, with the wiring capacitance of its `wiring` dict, and writes `build/views/<cell>/sizing.json`: the sizes, the bias, the topology, the predicted figures at every corner and the tables' headers. It prints a line per stage (feasibility of the offset and energy targets together, the grid, each refinement pass, the topology options, and every target at its worst corner). A spec with a missing or garbled key or a kit that is not under `$PDK_ROOT` fails with a message naming it and writes nothing. The committed `design/comparator_800k/sizing.json` is a copy of that output, and the sign-off's `rebuilt` check compares the two. `doc/sizing.md` describes the targets and the search.
+
 ## Latch model and prediction check
 
-`kowcompsizer predict [--record FILE] [--wiring NETLIST] [--out FOLDER]` runs the latch model of `lib/kowcompsizer/model.tcl` on a sizing record at the 11 table corners and at 0.8, 1.0 and 1.2 of the nominal bias. It prints one table per bias scale (figures and energy branches against corners), the powered-down current and the area, with a progress line per corner on stderr, and writes `build/predict/<cell>.json`. `--wiring` adds the capacitance of each net of an extracted netlist, such as the sign-off's `build/signoff/comparator_800k/netlists/comparator_800k.spice`.
+`kowcompsizer predict [--record FILE] [--wiring NETLIST | --wiring-estimate SPEC] [--corners A,B] [--scales X,Y] [--area yes|no] [--out FOLDER]` runs the latch model of `lib/kowcompsizer/model.tcl` on a sizing record, by default at the 11 table corners and at 0.8, 1.0 and 1.2 of the nominal bias. It prints one table per bias scale (figures and energy branches against corners), the powered-down current and the area, with a progress line per corner on stderr, and writes `build/predict/<cell>.json`. `--wiring` adds the capacitance of each net of an extracted netlist, such as the sign-off's `build/signoff/comparator_800k/netlists/comparator_800k.spice`, and `--wiring-estimate` the `wiring` dict of a spec.
 
 `kowcompsizer check prediction [--devices] [--record FILE] [--jobs N]` (`make check`, after the sign-off) simulates what the model predicts. Every device is biased on its own at its predicted terminal voltages and `.op` at every table corner compares its id and gm. The whole cell is held at the frozen integration point and its tail current, tail node and pair VGS are compared, and the offset sigma is compared with the sign-off's 40 samples from `build/signoff/comparator_800k/report.json`. A figure more than 30 % off fails and is named. `--devices` runs only the device part. The check writes `build/check/prediction.md`, which also lists the decision time and energy against the sign-off's dynamic bench, with the extracted wiring, as information.
+
+`make gate-step` (after the sign-off) runs `doc/startup/gate_step.tcl` on the sign-off's dynamic runs at tt, ff_hot, ss_cold and sf_cold and writes the held mirror gate's step at every evaluate edge and the first decision after `en` rises to `build/startup/gate_step.md`.
 
 `make energy-study` runs the dynamic bench on the schematic at tt and ff_hot, 0.8 and 1.2 of the bias, with each supply branch on its own 0 V meter, and compares each branch with the model (`build/energy/branches.md`, described in `doc/energy.md`).
 
@@ -55,7 +61,7 @@ The first cut of the design is explained in `doc/first_cut.md`, the lookup table
 |---|---|
 | `<cell>.spice` | sized netlist of lvt devices, with diffusion areas and perimeters from the finger width and count |
 | `bench.param` | `.param` lines that the testbenches include (nominal bias, supply, clock, common mode, load, full scale, bits) |
-| `layout_params.tcl` | device sizes for the layout script |
+| `layout_params.tcl` | the topology, every instance with its group and nets (the list the netlist is written from), and the device sizes, for the layout script |
 
 ```
 tclsh bin/kowcompsizer views --record design/comparator_800k/sizing.json --out build/views/comparator_800k
@@ -65,4 +71,4 @@ Both options default to the values shown. A record with a missing or unknown key
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every `tests/*.test` file and prints each case with its result, ending with a line such as `250 passed, 0 failed`. With `--flow` it also runs `make lut`, `make figures` and `make plot` before the test files, and `make views`, `make layout`, the sign-off, `make check` and `make energy-study` after them, as cases that keep their output in `build/test/`. A case listed in `signoff/pending` as `kowcompsizer:test:<case>` is a known miss. It is printed but not counted while it fails, and it fails the run once it passes, until its row is removed.
+`tclsh tests/all.tcl` runs every `tests/*.test` file and prints each case with its result, ending with a line such as `250 passed, 0 failed`. With `--flow` it also runs `make lut`, `make figures` and `make plot` before the test files, and `make size`, `make views`, `make layout`, the sign-off, `make check`, `make gate-step` and `make energy-study` after them, as cases that keep their output in `build/test/`. A case listed in `signoff/pending` as `kowcompsizer:test:<case>` is a known miss. It is printed but not counted while it fails, and it fails the run once it passes, until its row is removed.

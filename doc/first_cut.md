@@ -1,6 +1,6 @@
 # First cut of comparator_800k
 
-The first comparator is sized by hand so that the layout, benches and sign-off can be proven on a real cell before the sizer exists. The sizer will later replace `design/comparator_800k/sizing.json` and nothing else. This note gives the calculation behind each size, the figure it predicts, and the run that checked it.
+The first comparator is sized by hand so that the layout, benches and sign-off can be proven on a real cell before the sizer exists. The sizer has since replaced `design/comparator_800k/sizing.json` with its own record (`doc/sizing.md`), so the committed design is no longer this cut. This note gives the calculation behind each size, the figure it predicts, and the run that checked it.
 
 ## Circuit
 
