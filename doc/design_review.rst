@@ -140,7 +140,7 @@ Review of the energy and budget changes
 Review of the sized comparator
 ------------------------------
 
-The latch-node cut and the clock gated by the controller change the architecture, so the sized cell was reviewed once by a reviewer who had no part in it and got only the specification and the changed netlist, with the brief to break it with concrete cases. The reviewer ran about 200 schematic simulations at a candidate of the sizes (bias 5 nA and 6 nA). Its decks stayed in a scratch folder and are not in the repository, so the figures below name the review runs only where no run of the project covers the case.
+The latch-node cut and the clock gated by the controller change the architecture, so the sized cell was reviewed once by a reviewer who had no part in it and got only the specification and the changed netlist, and was asked to break it with concrete cases. The reviewer ran about 200 schematic simulations at a candidate of the sizes (bias 5 nA and 6 nA). Its decks stayed in a scratch folder and are not in the repository, so the figures below name the review runs only where no run of the project covers the case.
 
 .. list-table::
    :header-rows: 1

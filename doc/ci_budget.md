@@ -4,7 +4,20 @@ A CI run must finish within 60 minutes on two cores. Loading the kit's models is
 
 ## Whole run on two cores
 
-`.ci/run` was run in a fresh clone of commit 7fc790f, with an empty HOME, pinned to two cores:
+`.ci/run` was run in a fresh clone of commit f988acf, with an empty HOME, pinned to two cores (`taskset -c 0,1`, with `/usr/bin/time -v`), while another CI run of the same commit used the other six cores. It passed (`710 passed, 0 failed`, sign-off verdict OPEN with only pending rows open) in 29 min 43 s of wall time and 51.8 min of CPU (49.5 min user, 2.3 min system). The times of its parts are read from the modification times of the files and folders that the run left in `build/`.
+
+| Part | Wall time on two cores at f988acf |
+|---|---|
+| apt-get, `make lut`, figures, plots | about 3 min |
+| our tests (the sizer's test sizes a narrowed spec twice) | about 6.5 min |
+| `make size`, 89 predictions in worker processes, 2 jobs | 7 min 35 s |
+| views and layout | a few seconds |
+| sign-off: spec rows 275 s, faults 390 s (quarter area, two output-short entries, wrong L) | 11 min |
+| `make check`, `make gate-step`, `make energy-study` | about 1.5 min |
+
+The sizer is the largest new part. Here on eight cores `make size` takes 2 min 18 s of wall time and 13.9 min of CPU, and most of that CPU is the latch model in Tcl, about 1 s per corner and bias point of a candidate. The sign-off grew by the idle bench (4 runs) and the quarter-area fault, which builds the views and the layout and runs the 40 offset samples again.
+
+The run before, at commit 7fc790f, with an empty HOME, pinned to two cores:
 
 ```
 git clone -q . ../main-ci && cd ../main-ci

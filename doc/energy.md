@@ -18,7 +18,7 @@ Each charge is taken over the swing of its node, by summing the tables' capacita
 
 `make energy-study` runs `doc/energy/branches.tcl`. It builds the dynamic bench as the sign-off runs it on the schematic, with every pfet group of the committed record's topology on its own 0 V source from vdd, and integrates each meter over the bench's window. The sum of the meters equals the bench's own energy figure at every point. Each run costs about 2 s of CPU. Each cell below gives the meter, the model and the model's error, (predicted - measured) / measured, in fJ per decision, without wiring because the study simulates the schematic.
 
-The sized cell, from `make energy-study` here on the tree committed with this document (2026-12-23):
+The sized cell, from `make energy-study` in the CI run of commit f988acf (`.ci/run` on a fresh clone, 2026-12-23), which printed the same table as the run here on that tree:
 
 | Branch | tt, 0.8 | tt, 1.2 | ff_hot, 0.8 | ff_hot, 1.2 |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The model is within 20 % of every meter but the sized cell's latch pfets at tt, 
 
 ## Energy at the 18 points before and after sizing
 
-Both columns are the sign-off's dynamic bench on the extracted cell. The first cut is from the CI run of commit 16cffd9 (layout of 79c1387), the sized cell from the sign-off run here on the tree committed with this document, whose CI run printed the same figures. The model's column is `make check` on the sized cell, with the wiring of its extracted netlist, in `build/check/prediction.md`.
+Both columns are the sign-off's dynamic bench on the extracted cell. The first cut is from the CI run of commit 16cffd9 (layout of 79c1387), the sized cell from the CI run of commit f988acf, which printed the same figures as the sign-off run here on that tree. The model's column is `make check` on the sized cell, with the wiring of its extracted netlist, in `build/check/prediction.md`.
 
 | Corner | Bias | First cut (fJ) | Sized (fJ) | Model, sized (fJ) | Model over bench |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Sizing brought the worst point from 282.6 fJ to 221.2 fJ, and the points over 20
 
 ## Three attempts at the energy row
 
-The energy row is not met, and it stays in `signoff/pending` with the worst figure. Each attempt below was laid out with `layout/comparator.tcl` as committed with this document and judged by `signoff run signoff/comparator_800k.toml --only drc,lvs,pex,spec` on its extracted cell (runs here, 2026-12-23). All three have the latch-node cut and the clock gated by the controller.
+The energy row is not met, and it stays in `signoff/pending` with the worst figure. Each attempt below was laid out with `layout/comparator.tcl` of commit f988acf and judged by `signoff run signoff/comparator_800k.toml --only drc,lvs,pex,spec` on its extracted cell (runs here, 2026-12-23). All three have the latch-node cut and the clock gated by the controller.
 
 | Attempt | Record | Worst energy | Offset sigma, model at tt | Offset sigma, sign-off's 40 samples | Other rows |
 |---|---|---|---|---|---|

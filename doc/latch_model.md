@@ -26,7 +26,7 @@ The end of reset sets the starting levels. The tail node and each integration no
 
 ## Comparisons
 
-Each kind of figure is compared once with a second simulation or a hand calculation. The figures of the sized cell are from the sign-off run, `make check` and `make energy-study` here on the tree committed with this document (2026-12-23), whose CI run printed the same figures. The first cut's are from the CI run of commit 16cffd9.
+Each kind of figure is compared once with a second simulation or a hand calculation. The figures of the sized cell are from the sign-off run, `make check` and `make energy-study` in the CI run of commit f988acf (`.ci/run` on a fresh clone, 2026-12-23), which printed the same figures as the runs here on that tree, and from `signoff sim` runs here on that tree where a row names them. The first cut's are from the CI run of commit 16cffd9.
 
 | Figure | Compared with | Result |
 |---|---|---|

@@ -47,7 +47,7 @@ A spec may narrow the search with a `search` dict (passes, pair_grid, current_gr
 
 ## The sized record
 
-`make size` here on the tree committed with this document printed the record below, and the CI run of the same tree printed the same record. It took 2 min 18 s of wall time and 13.9 min of CPU with 8 jobs (`doc/ci_budget.md`).
+`make size` in the CI run of commit f988acf (`.ci/run` on a fresh clone, 2026-12-23) wrote the record below, the same as the committed one and as the run here on that tree. Here on 8 cores, on the sources of that commit, it took 2 min 18 s of wall time and 13.9 min of CPU (12.9 min user and 1.0 min system) with 8 jobs (`doc/ci_budget.md`).
 
 | Group | Devices | W (um) | L (um) | nf |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The bias is 6 nA. The feasibility stage said that energy binds: the offset targe
 
 ## After extraction
 
-The sign-off run here on the committed tree (`signoff run signoff/comparator_800k.toml`, 2026-12-23) passed lock, lef, rebuilt, lvs, pex, drc and its four faults, and ended SIGNOFF OPEN with the spec rows of `signoff/pending` open. The cell is 35.96 um by 29.915 um (1075.7 um2), wider than the pair because the 24-finger mirror row sets the ring.
+The sign-off in the CI run of commit f988acf passed lock, lef, rebuilt, lvs, pex, drc and its four faults, and ended SIGNOFF OPEN with the spec rows of `signoff/pending` open. The cell is 35.96 um by 29.915 um (1075.7 um2), wider than the pair because the 24-finger mirror row sets the ring.
 
 | Row | Limit | Sized cell |
 |---|---|---|
