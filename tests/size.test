@@ -7,10 +7,66 @@ set auto_path [linsert $auto_path 0 [file join $root lib]]
 package require kowcompsizer
 
 namespace eval size_test {
-    variable cases tests/cases/size
+    variable spec spec/comparator_800k.tcl
     variable work [file join $::root build test work size]
     file delete -force $work
     file mkdir $work
+
+    # Specs of the tests, each the committed spec with one change, as pairs
+    # of the text to find and the text to put in its place
+    variable changes {
+        conflict {{    energy            0.8} {    energy            0.3}
+                  {cell   comparator_800k} {cell   comparator_size_test}}
+        offset_binds {{    offset_sigma      0.7} {    offset_sigma      0.2}
+                      {cell   comparator_800k} {cell   comparator_size_test}}
+        garbled_target {{    energy            0.8} {    energy            0.8x}}
+        nokit {{kit sky130A} {kit nokit}}
+        target_over_one {{    area              0.8} {    area              1.2}}
+        short {{cell   comparator_800k} {cell   comparator_size_test}}
+    }
+}
+
+# The committed spec with one of the changes above, written into the work
+# folder. A change whose text is not in the spec fails, so that the spec
+# cannot drift away from the tests unseen.
+proc size_test::spec_with {name} {
+    variable spec
+    variable work
+    variable changes
+    set text [read_text $spec]
+    foreach {old new} [dict get $changes $name] {
+        if {[string first $old $text] < 0} {
+            error "$spec has no \"$old\" for the $name case"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    switch -- $name {
+        short {
+            append text "\n# Narrowed search, so that a run takes about a minute\n"
+            append text "search {\n    passes       1\n    pair_grid    {{2 4}}\n    current_grid {{19 4}}\n}\n"
+        }
+    }
+    set path [file join $work $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# The committed spec without its wiring budget
+proc size_test::spec_without_wiring {} {
+    variable spec
+    variable work
+    set text [read_text $spec]
+    set start [string first "# Wiring capacitance per net" $text]
+    if {$start < 0} {
+        error "$spec has no wiring budget"
+    }
+    set path [file join $work missing_wiring.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 $start-1]
+    close $channel
+    return $path
 }
 
 proc size_test::read_text {path} {
@@ -29,10 +85,14 @@ proc size_test::run {spec folder {jobs 4}} {
 
 # A spec that must fail with a message naming its problem and write nothing
 proc size_test::refused {name pattern} {
-    variable cases
     variable work
-    set folder [file join $work $name]
-    lassign [run [file join $cases $name.tcl] $folder] status output
+    set folder [file join $work $name.out]
+    switch -- $name {
+        missing_wiring {set path [spec_without_wiring]}
+        no_such_spec {set path [file join $work no_such_spec.tcl]}
+        default {set path [spec_with $name]}
+    }
+    lassign [run $path $folder] status output
     if {!$status} {
         return "accepted"
     }
@@ -119,7 +179,7 @@ test size.excess-first {a candidate that misses another target loses to one that
 # Feasibility
 
 test size.feasibility-energy {a spec whose energy target conflicts with its offset target says energy binds} -body {
-    set path [file join $size_test::cases conflict.tcl]
+    set path [size_test::spec_with conflict]
     set spec [kowcompsizer::spec::read $path]
     set kowcompsizer::size::spec_path $path
     set kowcompsizer::size::jobs 3
@@ -132,7 +192,7 @@ test size.feasibility-energy {a spec whose energy target conflicts with its offs
 } -result {energy 1}
 
 test size.feasibility-offset {a spec whose offset target needs more pair than the grid has says offset binds} -body {
-    set path [file join $size_test::cases offset_binds.tcl]
+    set path [size_test::spec_with offset_binds]
     set spec [kowcompsizer::spec::read $path]
     set kowcompsizer::size::targets [kowcompsizer::size::targets_of $spec \
         [kowcompsizer::spec::limits [dict get $spec limits]]]
@@ -144,7 +204,7 @@ test size.feasibility-offset {a spec whose offset target needs more pair than th
 # Whole runs
 
 test size.twice {the same spec sized twice gives the same record, whatever the number of jobs} -body {
-    set spec [file join $size_test::cases short.tcl]
+    set spec [size_test::spec_with short]
     lassign [size_test::run $spec [file join $size_test::work first] 4] first_status first_output
     lassign [size_test::run $spec [file join $size_test::work second] 2] second_status second_output
     if {$first_status || $second_status} {

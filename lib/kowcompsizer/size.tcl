@@ -139,7 +139,6 @@ proc kowcompsizer::size::evaluate_all {records corners scales} {
 proc kowcompsizer::size::evaluate_jobs {list} {
     variable work
     variable jobs
-    variable spec_path
     variable counter
     variable running
     variable outcomes
@@ -324,17 +323,17 @@ proc kowcompsizer::size::feasibility {spec} {
     variable targets
     variable pair_grid
     variable current_grid
-    variable coordinates
     variable start
     variable start_bias
     variable start_topology
+    set units $kowcompsizer::record::pair_units
     set coefficient [dict get [kowcompsizer::lut::header nfet_01v8_lvt tt] sw_mm_vth0]
     set target [dict get $targets offset_sigma]
     set needed [expr {2.0 * ($coefficient / $target) ** 2}]
     set chosen ""
     foreach pair [lsort -real -index 2 [lmap pair $pair_grid {
         lassign $pair w l
-        list $w $l [expr {4 * $w * $l}]
+        list $w $l [expr {$units * $w * $l}]
     }]] {
         if {[lindex $pair 2] >= $needed} {
             set chosen $pair
@@ -342,7 +341,7 @@ proc kowcompsizer::size::feasibility {spec} {
         }
     }
     if {$chosen eq ""} {
-        set largest [tcl::mathfunc::max {*}[lmap pair $pair_grid {expr {4 * [lindex $pair 0] * [lindex $pair 1]}}]]
+        set largest [tcl::mathfunc::max {*}[lmap pair $pair_grid {expr {$units * [lindex $pair 0] * [lindex $pair 1]}}]]
         return [dict create binds offset needed_um2 $needed message [format \
             "offset binds: the %.2f mV offset target needs at least %.1f um2 of pair per side, over the largest grid pair of %.0f um2" \
             [expr {$target * 1e3}] $needed $largest]]
@@ -617,7 +616,7 @@ proc kowcompsizer::size::search_settings {spec path} {
 }
 
 # Whole search, returning the record
-proc kowcompsizer::size::run {path folder job_count} {
+proc kowcompsizer::size::run {path job_count} {
     variable targets
     variable spec_path
     variable work
@@ -704,7 +703,7 @@ proc kowcompsizer::size::command {arguments} {
     if {![string is entier -strict $job_count] || $job_count < 1} {
         return -code error -errorcode {KOWCOMPSIZER USAGE} "--jobs must be a positive integer, not \"$job_count\""
     }
-    set record [run $path [dict get $options --out] $job_count]
+    set record [run $path $job_count]
     set folder [dict get $options --out]
     if {$folder eq ""} {
         set folder [file join build views [dict get $record cell]]
