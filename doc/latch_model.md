@@ -32,7 +32,7 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 |---|---|---|
 | id and gm of every device | `.op` of the device alone at its predicted voltages, 11 corners and 3 bias points (`make check`) | within 6.6 % and 5.9 % on the sized cell (the mirror device at sf_cold), 7.2 % on the first cut |
 | tail current, tail node, pair VGS | `.op` of the whole cell held at the frozen point (`make check`) | within 3.3 %, 2.0 % and 0.6 % on the sized cell |
-| offset sigma | samples of the extracted cell at tt | sized cell: 1.203 mV against 1.129 mV from 300 samples (`signoff sim ... offset --samples 300`), +6.6 %, and against 0.857 mV from the sign-off's 40, +40.3 %, which fails the check (`kowcompsizer:test:flow-make-check`). First cut: 1.39 mV against about 1.40 mV pooled over 160 samples of three seeds |
+| offset sigma | samples of the extracted cell at tt | sized cell: 1.203 mV against 1.129 mV from 300 samples (`signoff sim ... offset --samples 300`, run here on the sources of f988acf, 2026-12-23), +6.6 %, and against 0.857 mV from the sign-off's 40, +40.3 %, which fails the check (`kowcompsizer:test:flow-make-check`). First cut: 1.39 mV against about 1.40 mV pooled over 160 samples of three seeds |
 | integration kick | a scratch schematic probe with the 48 um2 pair at ff_hot, not kept in the repository | 0.46 V against 0.51 V; `tests/model.test`, `model.kick-hand`, checks the arithmetic |
 | pair gm/ID in weak inversion | 1/(n kT/q) with n from the table's subthreshold slope (`tests/model.test`, `model.weak-inversion`) | within 3 % |
 | energy per branch | a 0 V meter on each branch of the schematic (`make energy-study`) | within 20 % but the sized cell's latch pfets at tt (`doc/energy.md`) |
@@ -40,7 +40,7 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 | one C V^2 term | 10 fF more on `outp`, on `go` and on the controller's `clk` (`tests/model.test`) | 14.4 fJ at 1.2 V, within 3 % |
 | decision time | the sign-off's dynamic bench, as information | 0.74 to 1.44 of the bench on the sized cell |
 | powered-down current | the sign-off's powerdown bench | 1.89 nA against 1.94 nA at fs_hot and 0.66 nA against 0.71 nA at ff_hot on the sized cell |
-| start-up droop | the idle bench on the schematic of a candidate of the sizes, 99 us with `en` low | the model gives 2.6 mV at sf_hot and 1.8 mV at ff_hot on the sized cell; the bench showed the gate 3.0 mV to 3.8 mV below a one-period idle on the candidate, which also has the bias's recovery in it. `tests/model.test`, `model.startup-hand`, checks I t / C |
+| start-up droop | the idle bench on the schematic of a candidate of the sizes, 99 us with `en` low (scratch runs here, 2026-12-23, not kept) | the model gives 2.6 mV at sf_hot and 1.8 mV at ff_hot on the sized cell; the bench showed the gate 3.0 mV to 3.8 mV below a one-period idle on the candidate, which also has the bias's recovery in it. `tests/model.test`, `model.startup-hand`, checks I t / C |
 | leakage on a latch node | the first cut's `.op` decks of the two off pfets (`doc/first_cut.md`) | 11.9 nA at fs_hot in both |
 | area | the cell as drawn by Magic, for a test record, the sized record and about twenty changed ones (`tests/area.test`) | exact |
 

@@ -79,9 +79,9 @@ The sign-off in the CI run of commit f988acf passed lock, lef, rebuilt, lvs, pex
 | powered-down current | 20 nA | 0.017 nA to 1.94 nA (fs_hot) |
 | area | 1500 um2 | 1075.7 um2 |
 
-The 40 samples of the sign-off's fixed seeds gave 0.857 mV. `signoff sim signoff/comparator_800k.toml offset --samples 300` on the same extracted cell gave 1.129 mV, with mean plus and minus three sigma from -3.49 mV to 3.28 mV, so the 40 seeds drew low. The model predicts 1.20 mV (`doc/latch_model.md`).
+The 40 samples of the sign-off's fixed seeds gave 0.857 mV. `signoff sim signoff/comparator_800k.toml offset --samples 300`, run here on the same extracted cell (sources of f988acf, 2026-12-23), gave 1.129 mV, with mean plus and minus three sigma from -3.49 mV to 3.28 mV, so the 40 seeds drew low. The model predicts 1.20 mV (`doc/latch_model.md`).
 
-Without mismatch (`signoff sim ... offset --samples 0`) the extracted cell reads -0.047 mV to -0.050 mV at every corner. The bench's last step is 0.05 mV, so the offset is within 0.1 mV at every corner (review finding R4). The wiring of the switched nets from the sign-off's extracted netlist (`kowcompsizer::model::read_wiring`) is below. The latch and integration nodes each differ by about 0.02 fF between the two sides, under the 0.1 fF of findings R4 and S7.
+Without mismatch (`signoff sim ... offset --samples 0`, the same run here) the extracted cell reads -0.047 mV to -0.050 mV at every corner. The bench's last step is 0.05 mV, so the offset is within 0.1 mV at every corner (review finding R4). The wiring of the switched nets from the sign-off's extracted netlist (`kowcompsizer::model::read_wiring`) is below. The latch and integration nodes each differ by about 0.02 fF between the two sides, under the 0.1 fF of findings R4 and S7.
 
 | Net | lp | ln | dip | din | tail | clk | outp, outn | tail_b | ibias |
 |---|---|---|---|---|---|---|---|---|---|
@@ -102,4 +102,4 @@ Without mismatch (`signoff sim ... offset --samples 0`) the extracted cell reads
 | sf_cold | 0.8 | 338.2 | +37.5 to +37.9 | 97.8 |
 | sf_cold | 1.2 | 352.8 | +37.6 to +38.3 | 83.2 |
 
-The idle bench's first conversion after 99 us with `en` low took at most 81.7 ns at sf_hot and 70.3 ns at ff_hot, against 69.9 ns and 58.7 ns in the dynamic bench, both at 0.8 of the bias. On the schematic of a candidate of these sizes, runs of the idle bench at all nine corners found the slowest first decision after the idle at sf_cold (86.2 ns), not at the two corners of the row, because the integration nodes precharge further during a long idle. The row is measured only at sf_hot and ff_hot, where the gate droops most, and the sf_cold case is 214 ns inside the limit.
+The idle bench's first conversion after 99 us with `en` low took at most 81.7 ns at sf_hot and 70.3 ns at ff_hot, against 69.9 ns and 58.7 ns in the dynamic bench, both at 0.8 of the bias. On the schematic of a candidate of these sizes, scratch runs here of the idle bench at all nine corners (2026-12-23, not kept) found the slowest first decision after the idle at sf_cold (86.2 ns), not at the two corners of the row, because the integration nodes precharge further during a long idle. The row is measured only at sf_hot and ff_hot, where the gate droops most, and the sf_cold case is 214 ns inside the limit.
