@@ -1,6 +1,8 @@
 # Lookup tables, views, layout, sign-off and prediction check of comparator_800k
 
+# Magic's start-up file and our tools find the kit through PDK_ROOT
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 TCLSH ?= tclsh
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS = build/gds/comparator_800k.gds

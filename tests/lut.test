@@ -459,6 +459,39 @@ test lut.built-tables {all 22 tables load, with the kit's coefficients in their 
     list [llength $result] [lsort -unique $result]
 } -result {22 {0.005456 0.01089}}
 
+# The headers name the kit's library under PDK_ROOT, so a table built under
+# one spelling of the kit's root is current and simulates under another
+test lut.kit-relative {the headers name the library relative to PDK_ROOT, and it resolves under another spelling} -body {
+    lut_test::use_built
+    set header [kowcompsizer::lut::header nfet_01v8_lvt tt]
+    set kept [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set root [file normalize [kowcompsizer::lut::pdk_root]]
+    set link [file join $lut_test::work pdk]
+    file delete $link
+    file link -symbolic $link $root
+    try {
+        set ::env(PDK_ROOT) $link/
+        set other [kowcompsizer::lut::header_library $header]
+    } finally {
+        if {$kept eq ""} {
+            unset -nocomplain ::env(PDK_ROOT)
+        } else {
+            set ::env(PDK_ROOT) $kept
+        }
+    }
+    list [dict get $header kit] [expr {[kowcompsizer::lut::header_library $header] eq [kowcompsizer::lut::kit_library sky130A]}] \
+        [file isfile $other] [string first $root $other] \
+        [expr {[kowcompsizer::lut::current [kowcompsizer::lut::table_path nfet_01v8_lvt tt] $header]}]
+} -result {sky130A/libs.tech/combined/sky130.lib.spice 1 1 -1 1}
+
+test lut.kit-outside {a header whose kit is an absolute path or climbs out of PDK_ROOT fails} -body {
+    set header [dict create kit /opt/nokit/sky130.lib.spice]
+    list [lut_test::fails {kowcompsizer::lut::header_library $header} "*is not a path under PDK_ROOT"] \
+        [lut_test::fails {kowcompsizer::lut::header_library [dict create kit ../sky130A/libs.tech/combined/sky130.lib.spice]} \
+            "*is not a path under PDK_ROOT"] \
+        [lut_test::fails {kowcompsizer::lut::kit_relative ..} "*is not a kit name"]
+} -result {ok ok ok}
+
 # Direct .op of one device per line of points, parallel devices on shared
 # nodes. Returns id and gm of each as ngspice prints them.
 proc lut_test::direct_op {name process temp polarity devices vgs vds vsb} {

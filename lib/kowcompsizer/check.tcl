@@ -279,7 +279,7 @@ proc kowcompsizer::check::check_tables {plan library} {
     foreach type [dict keys $types] {
         set path [kowcompsizer::lut::table_path ${type}_01v8_lvt $corner]
         set header [lindex [kowcompsizer::lut::read_header $path] 0]
-        if {[dict get $header kit] ne $library} {
+        if {[kowcompsizer::lut::header_library $header] ne $library} {
             fail "$path was built from [dict get $header kit], the check simulates $library"
         }
         foreach key {process temp} {

@@ -114,17 +114,33 @@ proc kowcompsizer::lut::pdk_root {} {
 
 proc kowcompsizer::lut::kit_library {kit} {
     set root [pdk_root]
-    if {![regexp {^[A-Za-z0-9_.-]+$} $kit]} {
-        fail "kit \"$kit\" is not a kit name"
-    }
+    set library [file join $root [kit_relative $kit]]
     if {![file isdirectory [file join $root $kit]]} {
         fail "kit $kit is not on this machine: no [file join $root $kit]"
     }
-    set library [file join $root $kit libs.tech combined sky130.lib.spice]
     if {![file isfile $library]} {
         fail "kit $kit has no combined model library: no $library"
     }
     return $library
+}
+
+# The model library of a kit as the tables' headers name it, relative to
+# PDK_ROOT, so that the headers and the sizing record do not depend on where
+# the kit is installed. The checksums in the header pin its content.
+proc kowcompsizer::lut::kit_relative {kit} {
+    if {![regexp {^[A-Za-z0-9_.-]+$} $kit] || $kit in {. ..}} {
+        fail "kit \"$kit\" is not a kit name"
+    }
+    file join $kit libs.tech combined sky130.lib.spice
+}
+
+# The library that a table's header names, under this PDK_ROOT
+proc kowcompsizer::lut::header_library {header} {
+    set relative [dict get $header kit]
+    if {[file pathtype $relative] ne "relative" || ".." in [file split $relative]} {
+        fail "the table's kit \"$relative\" is not a path under PDK_ROOT"
+    }
+    file join [pdk_root] $relative
 }
 
 # The files that one corner section of the library includes
@@ -321,7 +337,7 @@ proc kowcompsizer::lut::deck {header} {
     set grid [dict get $header grid]
     set lines [list "* $device lookup table sweep at [dict get $header corner],\
         written by kowcompsizer lut"]
-    lappend lines ".lib \"[dict get $header kit]\" [dict get $header process]"
+    lappend lines ".lib \"[header_library $header]\" [dict get $header process]"
     lappend lines ".temp [dict get $header temp]"
 
     # The pfet's sources are wired so that their values are magnitudes
@@ -884,7 +900,8 @@ proc kowcompsizer::lut::build {options} {
                 incr processes
             }
             set coefficient [mismatch_coefficient $library $process $model]
-            set header [expected_header $device $corner $library $sums($process) $coefficient $simulator]
+            set header [expected_header $device $corner [kit_relative [dict get $options --kit]] \
+                $sums($process) $coefficient $simulator]
             lappend wanted [list $device $corner $header]
         }
     }

@@ -3,8 +3,8 @@
 namespace eval kowcompsizer::size {
     variable usage "usage: kowcompsizer size \[SPEC\] \[--out FOLDER\] \[--jobs N\]"
 
-    # Corners and bias scales of the search. Every table corner is predicted
-    # once the search has settled, and a target missed there is printed.
+    # Corners and bias scales of the search. The leading candidates are
+    # predicted at every table corner once the search has settled.
     variable screen_corners {tt ff_hot fs_hot sf_hot sf_cold}
     variable scales {0.8 1.2}
     variable final_scales {0.8 1.0 1.2}
@@ -15,9 +15,10 @@ namespace eval kowcompsizer::size {
     variable pair_grid {{2 3} {2 4} {4 2} {4 3} {4 4}}
     variable current_grid {{19 2} {19 4} {24 4}}
 
-    # The grid judges only the targets that the pair and the tail current
-    # set. Leakage, power-down current and start-up are the refinement's.
-    variable grid_keys {offset_sigma decision_time}
+    # Most candidates that the search predicts, and most that are then
+    # predicted at every corner
+    variable budget 240
+    variable finalists 3
 
     # Coordinates of the refinement, each a list of {w l}, and the bias
     variable coordinates {
@@ -66,12 +67,43 @@ namespace eval kowcompsizer::size {
         area              {row area              scale 1}
     }
 
+    # Limit rows that the model predicts, with their unit and its factor to
+    # the model's unit
+    variable limit_rows {
+        offset_sigma      {mV 1e-3}
+        offset_total      {mV 1e-3}
+        offset_systematic {mV 1e-3}
+        decision_time     {ns 1e-9}
+        energy            {fJ 1e-15}
+        powerdown_current {nA 1e-9}
+        area              {um2 1}
+    }
+
+    # The model's worst error against simulation so far for each kind of
+    # figure, as the factor and the addition that take a prediction to the
+    # highest simulated value it stood for (latch model notes, Comparisons)
+    variable allowances {
+        offset_sigma      {factor 1.0072 add 0}
+        offset_systematic {factor 1      add 0.05e-3}
+        decision_time     {factor 1.352  add 0}
+        energy            {factor 1.1267 add 0}
+        powerdown_current {factor 1.076  add 0.07e-9}
+        area              {factor 1      add 0}
+    }
+
+    # Chance that a fixed draw of the sign-off's samples stays inside the
+    # spread that the limit step allows for
+    variable confidence 0.999
+
     # State of one run
     variable targets
+    variable limits
     variable spec_path
     variable work
     variable jobs
     variable counter 0
+    variable spent 0
+    variable evaluated {}
 }
 
 proc kowcompsizer::size::fail {message} {
@@ -211,8 +243,89 @@ proc kowcompsizer::size::collect {pipe folder} {
 
 # Judging a prediction
 
-# Ratio of each figure to its target at its worst point, and where
-proc kowcompsizer::size::ratios {prediction} {
+# The rows of the limits file that the model predicts, in the model's units
+proc kowcompsizer::size::limits_of {limits} {
+    variable limit_rows
+    variable confidence
+    set found [dict create]
+    foreach row [dict get $limits spec] {
+        dict set found [dict get $row name] $row
+    }
+    set result [dict create]
+    dict for {name entry} $limit_rows {
+        lassign $entry unit scale
+        if {![dict exists $found $name]} {
+            fail "the limits have no row $name"
+        }
+        set row [dict get $found $name]
+        if {![dict exists $row unit] || [dict get $row unit] ne $unit} {
+            fail "the limits' row $name is not in $unit"
+        }
+        if {![dict exists $row max]} {
+            fail "the limits' row $name has no max"
+        }
+        set bound [dict get $row max]
+        if {[dict exists $row min]} {
+            set bound [expr {min($bound, -[dict get $row min])}]
+        }
+        set limit [dict create max [expr {$bound * $scale}]]
+        if {[dict exists $row samples]} {
+            set samples [dict get $row samples]
+            dict set limit samples $samples
+            dict set limit spread [kowcompsizer::stats::sigma_spread $confidence $samples]
+            dict set limit z [kowcompsizer::stats::normal_quantile $confidence]
+        }
+        dict set result $name $limit
+    }
+    return $result
+}
+
+# A figure raised by the model's worst error for its kind
+proc kowcompsizer::size::allowed {kind value} {
+    variable allowances
+    expr {$value * [dict get $allowances $kind factor] + [dict get $allowances $kind add]}
+}
+
+# Ratio of each limit row's figure, with its allowance, to the limit at its
+# worst point, and where. The offset rows hold the spread of the sign-off's
+# estimate from its samples as well: its sigma can read k = 1.36 times the
+# true one (40 samples, 99.9 %), and its mean z sigma / sqrt(n) off zero.
+proc kowcompsizer::size::limit_ratios {prediction area} {
+    variable limits
+    set worst [dict create]
+    dict for {corner entry} [dict get $prediction corners] {
+        dict for {scale point} [dict get $entry points] {
+            set figures [dict get $point figures]
+            set where "$corner, $scale of the bias"
+            foreach {row figure} {decision_time tdec_s energy energy_j} {
+                worse worst $row [expr {[allowed $row [dict get $figures $figure]]
+                    / [dict get $limits $row max]}] $where
+            }
+            if {$corner eq "tt"} {
+                # The model's cell is symmetric, so it predicts no systematic offset
+                set systematic [allowed offset_systematic 0.0]
+                set sigma [allowed offset_sigma [dict get $figures offset_sigma_v]]
+                set row [dict get $limits offset_sigma]
+                worse worst offset_sigma [expr {[dict get $row spread] * $sigma / [dict get $row max]}] $where
+                set row [dict get $limits offset_total]
+                set total [expr {$systematic + 3 * [dict get $row spread] * $sigma
+                    + [dict get $row z] * $sigma / sqrt([dict get $row samples])}]
+                worse worst offset_total [expr {$total / [dict get $row max]}] $where
+                worse worst offset_systematic [expr {$systematic
+                    / [dict get $limits offset_systematic max]}] $where
+            }
+        }
+        worse worst powerdown_current [expr {[allowed powerdown_current [dict get $entry powerdown_a]]
+            / [dict get $limits powerdown_current max]}] $corner
+    }
+    if {$area ne ""} {
+        worse worst area [expr {[allowed area $area] / [dict get $limits area max]}] cell
+    }
+    return $worst
+}
+
+# Ratio of each figure to its design target at its worst point, and where
+proc kowcompsizer::size::ratios {prediction {area ""}} {
     variable targets
     set worst [dict create]
     dict for {corner entry} [dict get $prediction corners] {
@@ -233,6 +346,9 @@ proc kowcompsizer::size::ratios {prediction} {
             / [dict get $targets powerdown_current]}] $corner
         worse worst startup [expr {[dict get $entry startup fraction] / [dict get $targets startup]}] $corner
     }
+    if {$area ne ""} {
+        worse worst area [expr {$area / [dict get $targets area]}] cell
+    }
     return $worst
 }
 
@@ -243,159 +359,176 @@ proc kowcompsizer::size::worse {name key ratio where} {
     }
 }
 
-# Score for comparing candidates: the summed excess over the targets but
-# energy (all of them, or those named), then the excess of energy, then the
-# energy at tt (mean of the bias points), and the worst other target. Lower
-# is better in that order.
-proc kowcompsizer::size::score {prediction {keys ""}} {
-    set worst [ratios $prediction]
-    set others 0.0
-    set binding ""
-    dict for {key entry} $worst {
-        if {$key ne "energy" && ($keys eq "" || $key in $keys)} {
-            set others [expr {$others + max(0.0, [lindex $entry 0] - 1.0)}]
-            if {$binding eq "" || [lindex $entry 0] > [lindex $binding 1]} {
-                set binding [list $key {*}$entry]
-            }
+# Largest ratio of a set, counted as 1 at or below 1
+proc kowcompsizer::size::graded {worst} {
+    set key 1.0
+    dict for {name entry} $worst {
+        set key [expr {max($key, [lindex $entry 0])}]
+    }
+    return $key
+}
+
+# Rows over 1, worst first, as {name ratio where}
+proc kowcompsizer::size::over {worst} {
+    set rows {}
+    dict for {name entry} $worst {
+        if {[lindex $entry 0] > 1.0} {
+            lappend rows [list $name {*}$entry]
         }
     }
-    set energy [expr {max(0.0, [lindex [dict get $worst energy] 0] - 1.0)}]
+    lsort -real -decreasing -index 1 $rows
+}
+
+# Score for ranking candidates: the graded limits with their allowances, the
+# graded design targets, and the energy at tt (mean of the bias points),
+# followed by both ratio sets for the messages
+proc kowcompsizer::size::score {prediction {area ""}} {
+    set limits [limit_ratios $prediction $area]
+    set targets [ratios $prediction $area]
     set typical 0.0
     set count 0
     dict for {scale point} [dict get $prediction corners tt points] {
         set typical [expr {$typical + [dict get $point figures energy_j]}]
         incr count
     }
-    list $others $energy [expr {$typical / $count}] $binding
+    list [graded $limits] [graded $targets] [expr {$typical / $count}] $limits $targets
 }
 
-# Whether score a is better than b. Differences under a part in 1e6 of the
-# energy are ties, so that rounding cannot decide.
+# Whether score a ranks ahead of b. Ratios closer than a part in 1e9 and
+# energies closer than a part in 1e6 are ties, so that rounding cannot decide.
 proc kowcompsizer::size::better {a b} {
-    lassign $a others_a energy_a typical_a
-    lassign $b others_b energy_b typical_b
-    if {abs($others_a - $others_b) > 1e-9} {
-        return [expr {$others_a < $others_b}]
+    lassign $a limits_a targets_a typical_a
+    lassign $b limits_b targets_b typical_b
+    if {abs($limits_a - $limits_b) > 1e-9} {
+        return [expr {$limits_a < $limits_b}]
     }
-    if {abs($energy_a - $energy_b) > 1e-9} {
-        return [expr {$energy_a < $energy_b}]
+    if {abs($targets_a - $targets_b) > 1e-9} {
+        return [expr {$targets_a < $targets_b}]
     }
     expr {$typical_a < $typical_b * (1 - 1e-6)}
 }
 
 proc kowcompsizer::size::describe {score} {
-    lassign $score others energy typical binding
-    set text [format "excess %.3f, energy excess %.3f, tt energy %.1f fJ" $others $energy [expr {$typical * 1e15}]]
-    if {$others > 0} {
-        lassign $binding key ratio where
-        append text [format " (worst %s %.2f of its target at %s)" $key $ratio $where]
+    lassign $score limits targets typical limit_ratios target_ratios
+    set text [expr {$limits > 1.0 ? [format "limits %.3f" $limits] : "limits kept"}]
+    append text [format ", targets %.3f, tt energy %.1f fJ" $targets [expr {$typical * 1e15}]]
+    set binding [over $limit_ratios]
+    if {![llength $binding]} {
+        set binding [over $target_ratios]
+    }
+    if {[llength $binding]} {
+        lassign [lindex $binding 0] key ratio where
+        append text [format " (%s %.3f at %s)" $key $ratio $where]
     }
     return $text
 }
 
-# Best of a list of outcomes, as {index score}; failed ones are printed
-proc kowcompsizer::size::best {outcomes labels {keys ""}} {
+# Rows named with their ratios, as a sentence part
+proc kowcompsizer::size::named {rows} {
+    join [lmap row $rows {
+        lassign $row key ratio where
+        format "%s %.3f at %s" $key $ratio $where
+    }] ", "
+}
+
+# Best candidate of a list (the first of equals), or "" if none was
+# predicted and can be drawn
+proc kowcompsizer::size::best {candidates} {
     set best ""
-    set index 0
-    foreach outcome $outcomes label $labels {
-        lassign $outcome status result
-        if {$status ne "ok"} {
-            say "  $label: no prediction ($result)"
-        } else {
-            set score [score $result $keys]
-            if {$best eq "" || [better $score [lindex $best 1]]} {
-                set best [list $index $score]
-            }
+    foreach candidate $candidates {
+        if {[dict exists $candidate score] && (![dict exists $candidate drawn] || [dict get $candidate drawn])
+                && ($best eq "" || [better [dict get $candidate score] [dict get $best score]])} {
+            set best $candidate
         }
-        incr index
     }
     return $best
 }
 
-# Stages
+# Candidates
 
-# The offset target needs a least pair area per side from the pair's own
-# mismatch. The smallest grid pair that has it is predicted with the start
-# sizes, the latch cut and the controller's clock at every tail current of
-# the grid. Energy binds when the least worst-corner energy of those is over
-# its target, and offset binds when no grid pair has the area.
-proc kowcompsizer::size::feasibility {spec} {
-    variable targets
-    variable pair_grid
-    variable current_grid
-    variable start
-    variable start_bias
-    variable start_topology
-    set units $kowcompsizer::record::pair_units
-    set coefficient [dict get [kowcompsizer::lut::header nfet_01v8_lvt tt] sw_mm_vth0]
-    set target [dict get $targets offset_sigma]
-    set needed [expr {2.0 * ($coefficient / $target) ** 2}]
-    set chosen ""
-    foreach pair [lsort -real -index 2 [lmap pair $pair_grid {
-        lassign $pair w l
-        list $w $l [expr {$units * $w * $l}]
-    }]] {
-        if {[lindex $pair 2] >= $needed} {
-            set chosen $pair
-            break
-        }
-    }
-    if {$chosen eq ""} {
-        set largest [tcl::mathfunc::max {*}[lmap pair $pair_grid {expr {$units * [lindex $pair 0] * [lindex $pair 1]}}]]
-        return [dict create binds offset needed_um2 $needed message [format \
-            "offset binds: the %.2f mV offset target needs at least %.1f um2 of pair per side, over the largest grid pair of %.0f um2" \
-            [expr {$target * 1e3}] $needed $largest]]
-    }
-    lassign $chosen w l area
-    set devices $start
-    dict set devices pair w $w
-    dict set devices pair l $l
-    set records {}
-    foreach current $current_grid {
-        lassign $current fingers diode
-        dict set devices mirror_tail nf $fingers
-        dict set devices mirror_diode l $diode
-        lappend records [record_of $spec $devices $start_bias $start_topology]
-    }
-    set least ""
-    foreach outcome [evaluate_all $records [list tt ff_hot fs_hot] {0.8 1.2}] current $current_grid {
-        lassign $outcome status result
-        if {$status ne "ok"} {
-            say "  feasibility: no prediction with mirror [join $current /] ($result)"
-            continue
-        }
-        set worst [dict get [ratios $result] energy]
-        if {$least eq "" || [lindex $worst 0] < [lindex $least 0]} {
-            set least $worst
-        }
-    }
-    if {$least eq ""} {
-        fail "feasibility: no prediction for the leanest devices"
-    }
-    lassign $least ratio where
-    set energy [expr {$ratio * [dict get $targets energy]}]
-    set found [dict create needed_um2 $needed pair_um2 $area least_energy_j $energy where $where]
-    if {$ratio > 1.0} {
-        dict set found binds energy
-        dict set found message [format \
-            "energy binds: the %.2f mV offset target needs at least %.1f um2 of pair per side, and with the %.0f um2 pair and the start sizes the model gives %.1f fJ at %s, over the %.0f fJ energy target" \
-            [expr {$target * 1e3}] $needed $area [expr {$energy * 1e15}] $where [expr {[dict get $targets energy] * 1e15}]]
-    } else {
-        dict set found binds ""
-        dict set found message [format \
-            "the offset and energy targets can be met together: %.1f um2 of pair per side, and at least %.1f fJ at %s against %.0f fJ" \
-            $needed [expr {$energy * 1e15}] $where [expr {[dict get $targets energy] * 1e15}]]
-    }
-    return $found
-}
-
-# Coarse grid over the pair and the tail current
-proc kowcompsizer::size::grid {spec devices bias topology} {
-    variable grid_keys
-    variable pair_grid
-    variable current_grid
+# Predicts records at the search's corners and scales, as candidate dicts
+# with label, record, pair area and, where the prediction ran, its score.
+# The search stops taking candidates once its budget is spent.
+proc kowcompsizer::size::evaluate {records labels} {
     variable screen_corners
     variable scales
+    variable budget
+    variable spent
+    variable evaluated
+    set room [expr {max(0, $budget - $spent)}]
+    if {[llength $records] > $room} {
+        say "  budget: [llength $records] candidates asked for, $room of the $budget left"
+        set records [lrange $records 0 [expr {$room - 1}]]
+        set labels [lrange $labels 0 [expr {$room - 1}]]
+    }
+    incr spent [llength $records]
+    set candidates {}
+    foreach outcome [evaluate_all $records $screen_corners $scales] record $records label $labels {
+        set candidate [dict create label $label record $record area [pair_area $record] drawn 1]
+        lassign $outcome status result
+        if {$status ne "ok"} {
+            say "  $label: no prediction ($result)"
+        } else {
+            # A candidate that the layout script cannot draw is scored
+            # without its area and never chosen
+            set area ""
+            if {[catch {dict get [kowcompsizer::area::box $record] area_um2} area]} {
+                dict set candidate drawn 0
+                dict set candidate undrawn $area
+                set area ""
+            }
+            dict set candidate prediction $result
+            dict set candidate score [score $result $area]
+        }
+        lappend candidates $candidate
+        lappend evaluated $candidate
+    }
+    return $candidates
+}
+
+# Why the layout script cannot draw a candidate, as a sentence part
+proc kowcompsizer::size::undrawn {candidate} {
+    if {![dict exists $candidate undrawn]} {
+        return ""
+    }
+    return ", not drawn by the layout script ([dict get $candidate undrawn])"
+}
+
+proc kowcompsizer::size::pair_area {record} {
+    set pair [dict get $record devices pair]
+    expr {[dict get $pair units] * [dict get $pair nf] * [dict get $pair w] * [dict get $pair l]}
+}
+
+proc kowcompsizer::size::worst_energy {candidate} {
+    dict get [lindex [dict get $candidate score] 4] energy
+}
+
+# Stages
+
+# The least pair area per side that the offset rows leave room for, from
+# the pair's own mismatch alone, and the area that the offset target needs
+proc kowcompsizer::size::pair_floor {} {
+    variable limits
+    variable targets
+    variable allowances
+    set coefficient [dict get [kowcompsizer::lut::header nfet_01v8_lvt tt] sw_mm_vth0]
+    set systematic [allowed offset_systematic 0.0]
+    set row [dict get $limits offset_total]
+    set total [expr {([dict get $row max] - $systematic)
+        / (3 * [dict get $row spread] + [dict get $row z] / sqrt([dict get $row samples]))}]
+    set row [dict get $limits offset_sigma]
+    set sigma [expr {min($total, [dict get $row max] / [dict get $row spread])
+        / [dict get $allowances offset_sigma factor]}]
+    dict create \
+        limits_um2 [expr {2.0 * ($coefficient / $sigma) ** 2}] \
+        sigma_v $sigma \
+        target_um2 [expr {2.0 * ($coefficient / [dict get $targets offset_sigma]) ** 2}]
+}
+
+# Coarse grid over the pair and the tail current, with the other sizes given
+proc kowcompsizer::size::grid {spec devices bias topology} {
+    variable pair_grid
+    variable current_grid
     set records {}
     set labels {}
     foreach pair $pair_grid {
@@ -411,39 +544,46 @@ proc kowcompsizer::size::grid {spec devices bias topology} {
             lappend labels "pair $w/$l, mirror $fingers fingers, diode l $diode"
         }
     }
-    set outcomes [evaluate_all $records $screen_corners $scales]
-    foreach outcome $outcomes label $labels {
-        lassign $outcome status result
-        if {$status eq "ok"} {
-            set point [dict get $result corners tt points 0.8 figures]
+    set candidates [evaluate $records $labels]
+    foreach candidate $candidates {
+        if {[dict exists $candidate score]} {
+            set point [dict get $candidate prediction corners tt points 0.8 figures]
             set gm_id [expr {[dict get $point gm_pair_s] / (0.5 * [dict get $point tail_a])}]
-            say [format "  %s: gm/ID %.1f /V, tail %.0f nA, %s" $label $gm_id \
-                [expr {[dict get $point tail_a] * 1e9}] [describe [score $result $grid_keys]]]
+            say [format "  %s: gm/ID %.1f /V, tail %.0f nA, %s%s" [dict get $candidate label] $gm_id \
+                [expr {[dict get $point tail_a] * 1e9}] [describe [dict get $candidate score]] [undrawn $candidate]]
         }
     }
-    set best [best $outcomes $labels $grid_keys]
+    set best [best $candidates]
     if {$best eq ""} {
         fail "grid: no point could be predicted"
     }
-    lassign $best index
-    set score [score [lindex $outcomes $index 1]]
-    list [dict get [lindex $records $index] devices] $score [lindex $labels $index]
+    return $best
 }
 
 # Coordinate refinement. Each pass predicts every single move from the
-# present point and takes the best one, until no move is better or the
-# passes run out.
-proc kowcompsizer::size::refine {spec devices bias topology score} {
+# present candidate and takes the best one, until no move ranks ahead or
+# the passes or the budget run out.
+proc kowcompsizer::size::refine {spec present} {
     variable coordinates
     variable bias_grid
     variable passes
-    variable screen_corners
-    variable scales
+    variable budget
+    variable spent
+    set record [dict get $present record]
+    set topology [dict get $record topology]
     for {set pass 1} {$pass <= $passes} {incr pass} {
+        if {$spent >= $budget} {
+            say "refinement pass $pass: the budget of $budget candidates is spent"
+            break
+        }
+        set devices [dict get $present record devices]
+        set bias [dict get $present record bias]
         set records {}
         set labels {}
-        set moves {}
         dict for {group values} $coordinates {
+            if {![dict exists $devices $group]} {
+                continue
+            }
             foreach value $values {
                 lassign $value w l
                 if {[dict get $devices $group w] == $w && [dict get $devices $group l] == $l} {
@@ -454,62 +594,129 @@ proc kowcompsizer::size::refine {spec devices bias topology score} {
                 dict set candidate $group l $l
                 lappend records [record_of $spec $candidate $bias $topology]
                 lappend labels "$group $w/$l"
-                lappend moves [list $candidate $bias]
             }
         }
         foreach value $bias_grid {
             if {[dict get $bias ibias_a] == $value} {
                 continue
             }
-            set candidate_bias [dict replace $bias ibias_a $value]
-            lappend records [record_of $spec $devices $candidate_bias $topology]
+            lappend records [record_of $spec $devices [dict replace $bias ibias_a $value] $topology]
             lappend labels [format "ibias %.3g nA" [expr {$value * 1e9}]]
-            lappend moves [list $devices $candidate_bias]
         }
-        set best [best [evaluate_all $records $screen_corners $scales] $labels]
-        if {$best eq "" || ![better [lindex $best 1] $score]} {
-            say "refinement pass $pass: no move improves on [describe $score]"
+        set best [best [evaluate $records $labels]]
+        if {$best eq "" || ![better [dict get $best score] [dict get $present score]]} {
+            say "refinement pass $pass: no move ranks ahead of [describe [dict get $present score]]"
             break
         }
-        lassign $best index score
-        lassign [lindex $moves $index] devices bias
-        say "refinement pass $pass: [lindex $labels $index], [describe $score]"
+        set present $best
+        say "refinement pass $pass: [dict get $present label], [describe [dict get $present score]]"
     }
-    list $devices $bias $score
+    return $present
 }
 
-# Every topology option with the refined sizes
-proc kowcompsizer::size::topologies {spec devices bias} {
-    variable screen_corners
-    variable scales
+# Least worst-corner energy per pair area among the candidates given, with
+# the offset sigma at tt that comes with it, as a list in rising area
+proc kowcompsizer::size::energy_offset_curve {candidates} {
+    set least [dict create]
+    foreach candidate $candidates {
+        if {![dict exists $candidate score]} {
+            continue
+        }
+        set area [dict get $candidate area]
+        set energy [lindex [worst_energy $candidate] 0]
+        if {![dict exists $least $area] || $energy < [dict get $least $area energy]} {
+            dict set least $area [dict create energy $energy candidate $candidate]
+        }
+    }
+    set curve {}
+    foreach area [lsort -real [dict keys $least]] {
+        lappend curve $area [dict get $least $area candidate]
+    }
+    return $curve
+}
+
+# The energy-offset curve from the refined candidates and what binds
+proc kowcompsizer::size::feasibility {candidates chosen} {
+    variable targets
+    say "feasibility: least worst-corner energy per pair area, from [llength $candidates] refined candidates"
+    foreach {area candidate} [energy_offset_curve $candidates] {
+        set score [dict get $candidate score]
+        lassign [worst_energy $candidate] ratio where
+        set sigma 0.0
+        dict for {scale point} [dict get $candidate prediction corners tt points] {
+            set sigma [expr {max($sigma, [dict get $point figures offset_sigma_v])}]
+        }
+        say [format "  %5.1f um2: %.1f fJ at %s, offset sigma %.3f mV, %s (%s)" $area \
+            [expr {$ratio * [dict get $targets energy] * 1e15}] $where [expr {$sigma * 1e3}] \
+            [expr {[lindex $score 0] > 1.0 ? [format "limits %.3f" [lindex $score 0]] : "limits kept"}] \
+            [dict get $candidate label]]
+    }
+    set score [dict get $chosen score]
+    set limits [over [lindex $score 3]]
+    set missed [over [lindex $score 4]]
+    if {[llength $limits]} {
+        say "feasibility: no refined candidate keeps every limit with its allowance; the closest breaks [named $limits]"
+    } else {
+        say "feasibility: the best refined candidate keeps every limit with its allowance"
+    }
+    if {[llength $missed]} {
+        say "feasibility: targets that bind: [named $missed]"
+    } else {
+        say "feasibility: every design target is met"
+    }
+}
+
+# Every topology option with the sizes given
+proc kowcompsizer::size::topologies {spec present} {
     variable start
+    set devices [dict get $present record devices]
+    set bias [dict get $present record bias]
     set records {}
     set labels {}
-    set options {}
     foreach cut [dict get $kowcompsizer::topology::options tail_cut] {
         foreach clock [dict get $kowcompsizer::topology::options clock] {
             set topology [dict create tail_cut $cut clock $clock]
+            if {$topology eq [dict get $present record topology]} {
+                continue
+            }
             lappend records [record_of $spec [dict merge $start $devices] $bias $topology]
             lappend labels "tail cut $cut, clock $clock"
-            lappend options $topology
         }
     }
-    set outcomes [evaluate_all $records $screen_corners $scales]
-    foreach outcome $outcomes label $labels {
-        lassign $outcome status result
-        if {$status eq "ok"} {
-            set worst [dict get [ratios $result] energy]
-            say [format "  %s: worst energy %.1f fJ at %s, %s" $label \
-                [expr {[lindex $worst 0] * [dict get $kowcompsizer::size::targets energy] * 1e15}] \
-                [lindex $worst 1] [describe [score $result]]]
+    set candidates [evaluate $records $labels]
+    foreach candidate $candidates {
+        if {[dict exists $candidate score]} {
+            lassign [worst_energy $candidate] ratio where
+            say [format "  %s: worst energy %.1f fJ at %s, %s%s" [dict get $candidate label] \
+                [expr {$ratio * [dict get $kowcompsizer::size::targets energy] * 1e15}] \
+                $where [describe [dict get $candidate score]] [undrawn $candidate]]
         }
     }
-    set best [best $outcomes $labels]
-    if {$best eq ""} {
-        fail "topology: no option could be predicted"
+    set best [best $candidates]
+    if {$best ne "" && [better [dict get $best score] [dict get $present score]]} {
+        return $best
     }
-    lassign $best index score
-    list [lindex $options $index] $score [lindex $labels $index]
+    return $present
+}
+
+# The leading candidates, each record once, in rank order
+proc kowcompsizer::size::ranked {candidates count} {
+    set order {}
+    set seen {}
+    set pool [lsearch -all -inline -not [lmap candidate $candidates {
+        expr {[dict exists $candidate score] ? $candidate : ""}
+    }] ""]
+    while {[llength $order] < $count && [llength $pool]} {
+        set best [best $pool]
+        set index [lsearch -exact $pool $best]
+        set pool [lreplace $pool $index $index]
+        set key [dict get $best record]
+        if {$key ni $seen} {
+            lappend seen $key
+            lappend order $best
+        }
+    }
+    return $order
 }
 
 proc kowcompsizer::size::predict_every_corner {record} {
@@ -576,14 +783,17 @@ proc kowcompsizer::size::tables_json {} {
 }
 
 # A spec may narrow the search, so that a short run can be tested. Its
-# search dict may hold passes, pair_grid and current_grid.
+# search dict may hold passes, budget, finalists, pair_grid and current_grid.
 proc kowcompsizer::size::search_settings {spec path} {
     variable passes
+    variable budget
+    variable finalists
     variable pair_grid
     variable current_grid
     variable defaults
     if {![info exists defaults]} {
-        set defaults [dict create passes $passes pair_grid $pair_grid current_grid $current_grid]
+        set defaults [dict create passes $passes budget $budget finalists $finalists \
+            pair_grid $pair_grid current_grid $current_grid]
     }
     dict with defaults {}
     if {![dict exists $spec search]} {
@@ -596,9 +806,9 @@ proc kowcompsizer::size::search_settings {spec path} {
     }
     dict for {key value} $search {
         switch -- $key {
-            passes {
-                if {![string is entier -strict $value] || $value < 0} {
-                    kowcompsizer::spec::fail $path [list "search.passes \"$value\" is not a count"]
+            passes - budget - finalists {
+                if {![string is entier -strict $value] || $value < ($key eq "passes" ? 0 : 1)} {
+                    kowcompsizer::spec::fail $path [list "search.$key \"$value\" is not a count"]
                 }
             }
             pair_grid - current_grid {
@@ -615,13 +825,40 @@ proc kowcompsizer::size::search_settings {spec path} {
     }
 }
 
+# The leading candidates predicted at every table corner, in rank order,
+# until one keeps every limit there. The best of those predicted wins.
+proc kowcompsizer::size::final {candidates} {
+    variable finalists
+    set finals {}
+    foreach candidate [ranked $candidates $finalists] {
+        set record [dict get $candidate record]
+        set prediction [predict_every_corner $record]
+        set area [dict get [kowcompsizer::area::box $record] area_um2]
+        set score [score $prediction $area]
+        say "  [dict get $candidate label]: [describe $score]"
+        lappend finals [dict create label [dict get $candidate label] record $record \
+            prediction $prediction score $score]
+        if {[lindex $score 0] <= 1.0} {
+            break
+        }
+    }
+    if {![llength $finals]} {
+        fail "final: no candidate was predicted"
+    }
+    best $finals
+}
+
 # Whole search, returning the record
 proc kowcompsizer::size::run {path job_count} {
     variable targets
+    variable limits
     variable spec_path
     variable work
     variable jobs
     variable counter
+    variable spent
+    variable evaluated
+    variable budget
     variable start
     variable start_bias
     variable start_topology
@@ -631,14 +868,15 @@ proc kowcompsizer::size::run {path job_count} {
     if {[llength $problems]} {
         kowcompsizer::spec::fail $path $problems
     }
-    set limits [kowcompsizer::spec::limits [dict get $spec limits]]
+    set limit_rows [kowcompsizer::spec::limits [dict get $spec limits]]
     set spec_path $path
     search_settings $spec $path
     set jobs $job_count
-    set targets [targets_of $spec $limits]
+    set targets [targets_of $spec $limit_rows]
+    set limits [limits_of $limit_rows]
 
     # The tables must come from the spec's kit
-    set library [kowcompsizer::lut::kit_library [dict get $spec kit]]
+    set library [kowcompsizer::lut::kit_relative [dict get $spec kit]]
     foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
         foreach corner [dict keys $kowcompsizer::lut::corners] {
             set header [kowcompsizer::lut::header $device $corner]
@@ -647,45 +885,75 @@ proc kowcompsizer::size::run {path job_count} {
             }
         }
     }
-    say "spec $path, kit [dict get $spec kit], [dict size $kowcompsizer::lut::corners] table corners, $jobs jobs"
+    say "spec $path, kit [dict get $spec kit], [dict size $kowcompsizer::lut::corners] table corners,\
+        $jobs jobs, at most $budget candidates"
     say [format "targets: offset sigma %.2f mV, decision time %.0f ns, energy %.0f fJ,\
         powered down %.1f nA, area %.0f um2, leakage %.2f of half the tail, start-up droop %.1f %%" \
         [expr {[dict get $targets offset_sigma] * 1e3}] [expr {[dict get $targets decision_time] * 1e9}] \
         [expr {[dict get $targets energy] * 1e15}] [expr {[dict get $targets powerdown_current] * 1e9}] \
         [dict get $targets area] [dict get $targets leakage] [expr {[dict get $targets startup] * 100}]]
+    set floor [pair_floor]
+    say [format "limits: the offset rows leave room for a predicted sigma of %.3f mV, so at least %.1f um2\
+        of pair per side; the offset target needs %.1f um2" [expr {[dict get $floor sigma_v] * 1e3}] \
+        [dict get $floor limits_um2] [dict get $floor target_um2]]
 
     set work [file join build size [dict get $spec cell]]
     file delete -force $work
     file mkdir $work
     set counter 0
+    set spent 0
+    set evaluated {}
 
-    set feasible [feasibility $spec]
-    say "feasibility: [dict get $feasible message]"
+    say "grid: pair width and length, mirror fingers and diode length, start sizes"
+    set present [grid $spec $start $start_bias $start_topology]
+    say "grid: best [dict get $present label], [describe [dict get $present score]]"
+    set present [refine $spec $present]
 
-    say "grid: pair width and length, mirror fingers and diode length"
-    lassign [grid $spec $start $start_bias $start_topology] devices score label
-    say "grid: best $label, [describe $score]"
-
-    set bias $start_bias
-    lassign [refine $spec $devices $bias $start_topology $score] devices bias score
+    # The pair and the tail current again, with the refined sizes. Their
+    # candidates and the refinement's give the energy-offset curve.
+    set mark [llength $evaluated]
+    say "grid: pair width and length, mirror fingers and diode length, refined sizes"
+    set swept [grid $spec [dict get $present record devices] [dict get $present record bias] \
+        [dict get $present record topology]]
+    if {[better [dict get $swept score] [dict get $present score]]} {
+        say "grid: [dict get $swept label] ranks ahead, [describe [dict get $swept score]]"
+        set present [refine $spec $swept]
+    } else {
+        say "grid: the refined candidate stays ahead"
+    }
+    feasibility [lrange $evaluated $mark end] $present
 
     say "topology: every option with the refined sizes"
-    lassign [topologies $spec $devices $bias] topology score label
-    say "topology: best $label, [describe $score]"
-    if {$topology ne $start_topology} {
-        set devices [dict merge $start $devices]
-        lassign [refine $spec $devices $bias $topology $score] devices bias score
+    set option [topologies $spec $present]
+    if {$option ne $present} {
+        say "topology: [dict get $option label] ranks ahead, [describe [dict get $option score]]"
+        set present [refine $spec $option]
+    } else {
+        set topology [dict get $present record topology]
+        say "topology: tail cut [dict get $topology tail_cut], clock [dict get $topology clock] stays ahead"
     }
 
-    set record [record_of $spec $devices $bias $topology "sized by kowcompsizer size from $path"]
-    say "final: every table corner at [join $kowcompsizer::size::final_scales {, }] of the bias"
-    set prediction [predict_every_corner $record]
+    say "final: the leading candidates at every table corner at [join $kowcompsizer::size::final_scales {, }]\
+        of the bias, $spent candidates predicted in the search"
+    set chosen [final $evaluated]
+    set record [dict get $chosen record]
+    dict set record origin "sized by kowcompsizer size from $path"
+    set prediction [dict get $chosen prediction]
     set area [kowcompsizer::area::box $record]
-    set worst [ratios $prediction]
-    dict set worst area [list [expr {[dict get $area area_um2] / [dict get $targets area]}] cell]
-    dict for {key entry} $worst {
+    lassign [dict get $chosen score] limit_key target_key typical limit_ratios target_ratios
+    say "final: [dict get $chosen label]"
+    dict for {key entry} $limit_ratios {
         lassign $entry ratio where
-        say [format "  %-17s %.2f of its target at %s%s" $key $ratio $where [expr {$ratio > 1 ? ", missed" : ""}]]
+        say [format "  limit  %-17s %.3f with its allowance at %s%s" $key $ratio $where \
+            [expr {$ratio > 1 ? ", broken" : ""}]]
+    }
+    dict for {key entry} $target_ratios {
+        lassign $entry ratio where
+        say [format "  target %-17s %.2f at %s%s" $key $ratio $where [expr {$ratio > 1 ? ", missed" : ""}]]
+    }
+    set broken [over $limit_ratios]
+    if {[llength $broken]} {
+        say "final: no candidate keeps every limit with its allowance; the rows that bind are [named $broken]"
     }
     dict set record predicted [predicted_of $prediction $area]
     dict set record tables [tables_json]
