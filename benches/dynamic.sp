@@ -42,7 +42,14 @@ xdut vdd 0 clk en ibias inp inn outp outn comparator_800k
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-.tran 2n {18*tclk+20n}
+* KLU in place of the default Sparse solver, and a 5 ns step limit in place of
+* 2 ns, make a run on the extracted cell about four times cheaper (CI budget,
+* section Solver settings). KLU alone needed more Newton iterations and stopped
+* on "timestep too small" with a noise source, so rshunt goes with it. rshunt
+* puts 1e13 ohm from every node to ground, so it is set in the transient decks
+* and not in the configuration, to keep it out of the powerdown current.
+.options klu rshunt=1e13
+.tran 5n {18*tclk+20n}
 .control
 run
 set wr_singlescale

@@ -35,8 +35,10 @@ xdut vdd 0 clk en ibias inp inn outp outn comparator_800k
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-* A 5 ns step limit gave the same decisions as 2 ns on the extracted cell (tt,
-* five samples) at half the CPU time.
+* Solver as in the dynamic bench. With it, 2 ns and 5 ns step limits gave the
+* same decisions on ten samples at tt, and 10 ns moved four of them by one
+* 0.1 mV step, so the limit stays at 5 ns.
+.options klu rshunt=1e13
 .tran 5n {9*tclk}
 .control
 run
