@@ -290,7 +290,7 @@ proc compare::main {arguments} {
             }
             dict lappend rows $variant {*}[collect $run_out $bench $where $count]
         }
-        set runs [llength [points $bench $where $count]]
+        set runs [expr {[llength [points $bench $where $count]] / 2}]
         lappend cpu [list "$bench $options" $runs {*}$times]
     }
 
