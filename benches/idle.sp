@@ -63,9 +63,9 @@ cn outn 0 {cload}
 .control
 * The step limit of 5 ns comes from the .tran step. nostepsizelimit lifts it
 * and is read again when a stopped run resumes, so it is set for the idle only.
-* On the schematic the first pause prints "Too many iterations without
-* convergence", which is left over from the operating point's gmin stepping and
-* not a transient error. The extracted cell does not print it.
+* The first pause may print "Too many iterations without convergence", which
+* is left over from the operating point's gmin stepping and not a transient
+* error.
 stop when time = $&tcoarse
 stop when time = $&tfine
 run
