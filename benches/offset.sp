@@ -36,7 +36,7 @@ cp outp 0 {cload}
 cn outn 0 {cload}
 
 * Solver as in the dynamic bench. With it, 2 ns and 5 ns step limits gave the
-* same decisions on ten samples at tt, and 10 ns moved four of them by one
+* same decisions on ten samples at tt, and 10 ns moved five of them by one
 * 0.1 mV step, so the limit stays at 5 ns.
 .options klu rshunt=1e13
 .tran 5n {9*tclk}
