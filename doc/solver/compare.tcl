@@ -27,7 +27,7 @@ namespace eval compare {
     }
     variable formats {
         tdec_ns {%.3f ns}  energy_fj {%.2f fJ}  vos_mv {%.4f mV}
-        idd_na {%.5f nA}  ibias_pin_v {%.6f V}
+        idd_na {%.4g nA}  ibias_pin_v {%.4g V}
     }
 }
 
@@ -291,7 +291,7 @@ proc compare::main {arguments} {
             dict lappend rows $variant {*}[collect $run_out $bench $where $count]
         }
         set runs [expr {[llength [points $bench $where $count]] / 2}]
-        lappend cpu [list "$bench $options" $runs {*}$times]
+        lappend cpu [list [string trim "$bench $options"] $runs {*}$times]
     }
 
     set revision [string trim [exec git describe --always --dirty]]
