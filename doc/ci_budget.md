@@ -160,3 +160,5 @@ The CPU of a command is user plus system time of the whole `signoff sim`, extrac
 | 5762521, KLU and rshunt | 1 min 27 s | 168 s |
 
 Every row kept its status. Over the 18 corner and bias points of the dynamic bench, decision time moved by at most 0.41 ns (ss_cold at 1.2 of the bias, 78.39 ns to 77.98 ns) and energy by at most 0.48 % (fs_cold at 0.8, 139.07 fJ to 138.40 fJ). The energy row misses at the same five points as before, and the closest of them, fs_hot at 1.2, reads 200.48 fJ against 200.95 fJ. The 40 offset samples moved by at most 2.5 uV, none by a search step, and the offset sigma reads 0.8575 mV against 0.8573 mV.
+
+`signoff run signoff/comparator_800k.toml --only faults -j 2` on the decks of 1714baf, pinned the same way, caught all four faults in 6 min 35 s of wall time and 484 s of CPU. With the latch outputs shorted, the dynamic bench read 625 ns at all 18 points.
