@@ -321,6 +321,369 @@ test check.dynamic-garbled {a dynamic row that does not read fails} -body {
     check_test::fails {kowcompsizer::check::signoff_dynamic $path} "*cannot read \"decision_time,tt,83.07,ns,layout\""
 } -result ok
 
+# Offset statistics
+
+test check.chi-square-table {chi-square quantiles agree with tabled values to 4 significant figures} -body {
+    set misses {}
+    foreach {freedom low high} {
+        1   0.0009821 5.0239
+        9   2.7004    19.023
+        10  3.2470    20.483
+        39  23.654    58.120
+        100 74.222    129.561
+        199 161.826   239.960
+    } {
+        foreach p {0.025 0.975} table [list $low $high] {
+            set found [kowcompsizer::check::chi_square_quantile $p $freedom]
+            if {abs($found / $table - 1) > 1e-4} {
+                lappend misses "$freedom at $p: $found, table $table"
+            }
+        }
+    }
+    return $misses
+} -result {}
+
+test check.chi-square-garbled {a quantile outside 0 to 1 or without degrees of freedom fails} -body {
+    list [check_test::fails {kowcompsizer::check::chi_square_quantile 1.0 10} "no chi-square quantile 1.0*"] \
+        [check_test::fails {kowcompsizer::check::chi_square_quantile 0.5 0} "no chi-square quantile 0.5 with 0*"]
+} -result {ok ok}
+
+test check.interval-known {mean, sigma and interval of ten known offsets} -body {
+    set statistics [kowcompsizer::check::sample_statistics {0.45 -1.21 0.88 2.03 -0.37 -1.66 0.12 1.49 -0.95 0.31}]
+    # Python's statistics.stdev, and the tabled chi-square quantiles of 9 degrees of freedom
+    set expected {count 10 mean 0.109 sigma 1.181744943 low 0.8128408 high 2.1575612}
+    lmap key {count mean sigma low high} {
+        expr {abs([dict get $statistics $key] - [dict get $expected $key]) <= 1e-4 * abs([dict get $expected $key])}
+    }
+} -result {1 1 1 1 1}
+
+test check.interval-one-sample {one sample has no sigma and fails} -body {
+    check_test::fails {kowcompsizer::check::sample_statistics {1.2}} "a sigma needs 2 or more samples, not 1"
+} -result ok
+
+test check.interval-edge {233 samples reach past 10 % above the sigma, 234 lie within} -body {
+    lmap count {233 234} {
+        lassign [kowcompsizer::check::sigma_interval 1.13 $count] low high
+        list $count [format %.4f [expr {$high / 1.13}]] \
+            [kowcompsizer::check::narrow_enough [dict create sigma 1.13 low $low high $high]]
+    }
+} -result {{233 1.1001 0} {234 1.0998 1}}
+
+test check.interval-sides {an interval just past 10 % on either side fails, one just inside passes} -body {
+    lmap {low high} {0.8999 1.05  0.95 1.1001  0.9001 1.0999} {
+        kowcompsizer::check::narrow_enough [dict create sigma 1.0 low $low high $high]
+    }
+} -result {0 0 1}
+
+test check.samples-enough {the check's own sample count gives an interval within 10 %} -body {
+    lassign [kowcompsizer::check::sigma_interval 1.0 $kowcompsizer::check::offset_samples] low high
+    kowcompsizer::check::narrow_enough [dict create sigma 1.0 low $low high $high]
+} -result 1
+
+# Offset Monte Carlo output
+
+# The offset values of count samples from seed 10001 on, spread over about
+# +-1.6 mV with a sigma near 1.13 mV
+proc check_test::offsets {count} {
+    set values [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        dict set values [expr {10001 + $index}] [format %.10e [expr {1.598 * sin(2.399 * $index + 0.3)}]]
+    }
+    return $values
+}
+
+proc check_test::sigma {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($squares / ([llength $values] - 1))}
+}
+
+# A folder as signoff sim leaves it: a run folder per sample with its log, and
+# the table of rows. values maps seed to what the log prints for vos_mv
+# ("absent" prints nothing, "nolog" leaves out the log). Options replace the
+# table's sigma, where and netlist, or leave the table out.
+proc check_test::monte_carlo {name values args} {
+    variable work
+    set folder [file join $work mc $name]
+    file delete -force $folder
+    set numbers {}
+    dict for {seed printed} $values {
+        set run [file join $folder spec offset tt_sample_$seed]
+        file mkdir $run
+        if {$printed eq "nolog"} {
+            continue
+        }
+        set lines {"Circuit: * run at tt, 1.2 V, 27 C" "Doing analysis at TEMP = 27.000000" "No. of Data Rows : 2587"}
+        if {$printed ne "absent"} {
+            lappend lines "vos_mv = $printed"
+        }
+        lappend lines "Note: Simulation executed from .control section "
+        write_text [file join $run run.log] [join $lines \n]\n
+        if {![catch {expr {double($printed)}}]} {
+            lappend numbers $printed
+        }
+    }
+    set options [dict merge [list sigma [expr {[llength $numbers] > 1 ? [sigma $numbers] : 0}] \
+        where "tt, sigma of [dict size $values] samples" netlist layout table 1] $args]
+    if {[dict get $options table]} {
+        write_text [file join $folder spec values.csv] [join [list \
+            row,where,value,unit,netlist \
+            "offset_sigma,\"[dict get $options where]\",[dict get $options sigma],mV,[dict get $options netlist]" \
+            "offset_total,\"tt, 3sigma of [dict size $values] samples\",-3.3,mV,layout"] \n]\n
+    }
+    return $folder
+}
+
+test check.mc-read {every sample's vos_mv is read by seed} -body {
+    set values [check_test::offsets 5]
+    set read [kowcompsizer::check::read_monte_carlo [check_test::monte_carlo read $values] 5]
+    list [dict keys $read] [lmap seed [dict keys $values] {expr {[dict get $read $seed] == [dict get $values $seed]}}]
+} -result {{10001 10002 10003 10004 10005} {1 1 1 1 1}}
+
+test check.mc-missing-folder {a missing Monte Carlo folder fails} -body {
+    check_test::fails {kowcompsizer::check::read_monte_carlo [file join $check_test::work mc none] 5} \
+        "*mc/none is missing, so signoff sim left no Monte Carlo run"
+} -result ok
+
+test check.mc-no-samples {a folder without offset runs fails} -body {
+    set folder [file join $check_test::work mc empty]
+    file mkdir [file join $folder spec]
+    check_test::fails {kowcompsizer::check::read_monte_carlo $folder 5} \
+        "*mc/empty/spec/offset is missing, so signoff sim ran no offset sample"
+} -result ok
+
+foreach {name value} {garbled 4.5002e-01x nan nan empty ""} {
+    test check.mc-garbled-$name "a sample whose vos_mv reads \"$value\" fails" -body {
+        set values [check_test::offsets 5]
+        dict set values 10003 $value
+        check_test::fails {kowcompsizer::check::read_monte_carlo [check_test::monte_carlo garbled-$name $values] 5} \
+            "sample 10003: vos_mv is \"$value\", not a number (see *tt_sample_10003/run.log)"
+    } -result ok
+}
+
+test check.mc-missing-sample {a sample that printed no vos_mv fails as missing} -body {
+    set values [check_test::offsets 5]
+    dict set values 10002 absent
+    check_test::fails {kowcompsizer::check::read_monte_carlo [check_test::monte_carlo no-value $values] 5} \
+        "sample 10002 is missing: *tt_sample_10002/run.log has no vos_mv"
+} -result ok
+
+test check.mc-missing-log {a sample folder without its log fails as missing} -body {
+    set values [check_test::offsets 5]
+    dict set values 10005 nolog
+    check_test::fails {kowcompsizer::check::read_monte_carlo [check_test::monte_carlo no-log $values] 5} \
+        "sample 10005 is missing: there is no *tt_sample_10005/run.log"
+} -result ok
+
+test check.mc-fewer {fewer samples than asked for fail} -body {
+    check_test::fails {kowcompsizer::check::read_monte_carlo [check_test::monte_carlo fewer [check_test::offsets 4]] 5} \
+        "*spec/offset holds 4 samples, 5 were asked for"
+} -result ok
+
+test check.mc-more {more samples than asked for fail} -body {
+    check_test::fails {kowcompsizer::check::read_monte_carlo [check_test::monte_carlo more [check_test::offsets 6]] 5} \
+        "*spec/offset holds 6 samples, 5 were asked for"
+} -result ok
+
+test check.mc-flagged {a sample whose log holds an ngspice error fails} -body {
+    set folder [check_test::monte_carlo flagged [check_test::offsets 5]]
+    set log [file join $folder spec offset tt_sample_10004 run.log]
+    check_test::write_text $log "doAnalyses: TRAN:  Timestep too small; time = 2.1e-06\n[check_test::read_text $log]"
+    check_test::fails {kowcompsizer::check::read_monte_carlo $folder 5} \
+        "sample 10004 failed: \"doAnalyses: TRAN:  Timestep too small; time = 2.1e-06\" (see *)"
+} -result ok
+
+test check.mc-twice {a sample that printed vos_mv twice fails} -body {
+    set folder [check_test::monte_carlo twice [check_test::offsets 5]]
+    set log [file join $folder spec offset tt_sample_10001 run.log]
+    check_test::write_text $log "[check_test::read_text $log]vos_mv = 1.0e+00\n"
+    check_test::fails {kowcompsizer::check::read_monte_carlo $folder 5} "sample 10001 printed vos_mv 2 times (see *)"
+} -result ok
+
+foreach {name value verdict} {top 1.2750000000e+01 fail bottom -1.2750000000e+01 fail
+        inside 1.2650000000e+01 pass inside-low -1.2650000000e+01 pass} {
+    test check.mc-range-$name "a sample at $value mV [expr {$verdict eq "fail" ? "ended its search at the end of the range and fails" : "is inside the range and is read"}]" -body {
+        set values [check_test::offsets 5]
+        dict set values 10002 $value
+        set folder [check_test::monte_carlo range-$name $values]
+        if {$verdict eq "fail"} {
+            check_test::fails {kowcompsizer::check::read_monte_carlo $folder 5} \
+                "sample 10002 ended its search at $value mV, the end of the bench's range*"
+        } else {
+            expr {[dict get [kowcompsizer::check::read_monte_carlo $folder 5] 10002] == $value ? "ok" : "not read"}
+        }
+    } -result ok
+}
+
+test check.mc-signoff-draw {a sample of the sign-off's own draw fails} -body {
+    set values [dict create 7 1.0e+00]
+    dict for {seed value} [check_test::offsets 4] {
+        dict set values $seed $value
+    }
+    check_test::fails {kowcompsizer::check::read_monte_carlo [check_test::monte_carlo signoff-draw $values] 5} \
+        "*tt_sample_7 is a sample of the sign-off's own draw (seeds 1 to 40)"
+} -result ok
+
+test check.mc-other-corner {a run folder that is not a sample at tt fails} -body {
+    set folder [check_test::monte_carlo other-corner [check_test::offsets 5]]
+    file mkdir [file join $folder spec offset ss_cold_sample_10006]
+    check_test::fails {kowcompsizer::check::read_monte_carlo $folder 5} "*ss_cold_sample_10006 is not a mismatch sample at tt"
+} -result ok
+
+test check.mc-table-differs {a table sigma that is not the samples' fails} -body {
+    check_test::fails {kowcompsizer::check::read_monte_carlo \
+        [check_test::monte_carlo table-differs [check_test::offsets 5] sigma 1.3] 5} \
+        "*spec/values.csv gives a sigma of 1.3 mV, the samples read * mV"
+} -result ok
+
+test check.mc-table-schematic {a sigma simulated on the schematic fails} -body {
+    check_test::fails {kowcompsizer::check::read_monte_carlo \
+        [check_test::monte_carlo table-schematic [check_test::offsets 5] netlist schematic] 5} \
+        "*offset_sigma was simulated on the schematic, not the extracted cell"
+} -result ok
+
+test check.mc-table-count {a table sigma of another sample count fails} -body {
+    check_test::fails {kowcompsizer::check::read_monte_carlo \
+        [check_test::monte_carlo table-count [check_test::offsets 5] where "tt, sigma of 40 samples"] 5} \
+        "*offset_sigma reads \"*\", not a sigma in mV of 5 samples at tt"
+} -result ok
+
+test check.mc-table-missing {a run without its table fails} -body {
+    check_test::fails {kowcompsizer::check::read_monte_carlo \
+        [check_test::monte_carlo table-missing [check_test::offsets 5] table 0] 5} \
+        "*spec/values.csv is missing"
+} -result ok
+
+# Offset part, with signoff sim replaced by a script that copies a prepared folder
+
+proc check_test::offset_settings {name prepared status args} {
+    variable work
+    variable netlist
+    dict merge [dict create \
+        simulator [list [info nameofexecutable] tests/cases/offset_mc/fake_sim.tcl $prepared $status] \
+        config signoff/comparator_800k.toml jobs 1 netlist $netlist \
+        signoff [write_text [file join $work part $name signoff report.json] [report]] \
+        monte_carlo [file join $work part $name offset_mc] \
+        monte_carlo_log [file join $work part $name offset_mc.log]] $args
+}
+
+proc check_test::offset_part {settings {prediction ""}} {
+    variable work
+    if {$prediction eq ""} {
+        set prediction [prediction]
+    }
+    set progress [open [file join $work progress.txt] w]
+    try {
+        kowcompsizer::check::offset_part $prediction $settings $progress
+    } finally {
+        close $progress
+    }
+}
+
+proc check_test::summary {part} {
+    set row [dict get $part row]
+    list [expr {$row eq "" ? "no row" : [dict get $row status]}] [dict get $part failures]
+}
+
+test check.part-pass {a prediction within 30 % of the Monte Carlo passes, with both lines printed} -body {
+    set count $kowcompsizer::check::offset_samples
+    set prepared [check_test::monte_carlo prepared-pass [check_test::offsets $count]]
+    set part [check_test::offset_part [check_test::offset_settings pass $prepared 0]]
+    set figures [dict get $part monte_carlo]
+    list {*}[check_test::summary $part] [dict get $figures count] [dict get $figures first] \
+        [regsub -all {\d+\.\d+} [join [kowcompsizer::check::offset_lines $part] \n] N] \
+        [string match "*fake_sim.tcl * 0 signoff/comparator_800k.toml offset --samples $count --seed 1 --out\
+            *part/pass/offset_mc -j 1" [join [dict get $figures command]]]
+} -result [list pass {} $kowcompsizer::check::offset_samples 10001 \
+    "offset sigma N mV from $kowcompsizer::check::offset_samples samples (95 % N to N mV), predicted N mV (+N %)\nsign-off's offset sigma N mV from 40 samples (95 % N to N mV), information only" 1]
+
+test check.part-signoff-low {a low 40-sample sign-off figure is information only and fails nothing} -body {
+    set prepared [check_test::monte_carlo prepared-pass [check_test::offsets $kowcompsizer::check::offset_samples]]
+    set settings [check_test::offset_settings signoff-low $prepared 0]
+    check_test::write_text [dict get $settings signoff] \
+        [check_test::report item "0.857 mV (at most 2) at tt, sigma of 40 samples" figure 0.857]
+    set part [check_test::offset_part $settings]
+    list {*}[check_test::summary $part] [lindex [kowcompsizer::check::offset_lines $part] 1]
+} -result {pass {} {sign-off's offset sigma 0.857 mV from 40 samples (95 % 0.702 to 1.10 mV), information only}}
+
+test check.part-signoff-missing {a missing sign-off report is said and fails nothing} -body {
+    set prepared [check_test::monte_carlo prepared-pass [check_test::offsets $kowcompsizer::check::offset_samples]]
+    set settings [check_test::offset_settings signoff-missing $prepared 0]
+    file delete [dict get $settings signoff]
+    set part [check_test::offset_part $settings]
+    list {*}[check_test::summary $part] \
+        [string match "sign-off's offset sigma not read (information only): *signoff/report.json is missing" \
+            [lindex [kowcompsizer::check::offset_lines $part] 1]]
+} -result {pass {} 1}
+
+test check.part-far {a prediction more than 30 % over the Monte Carlo fails} -body {
+    set prepared [check_test::monte_carlo prepared-pass [check_test::offsets $kowcompsizer::check::offset_samples]]
+    set prediction [check_test::prediction]
+    dict set prediction corners tt points 1.0 figures offset_sigma_v 0.0015
+    check_test::summary [check_test::offset_part [check_test::offset_settings far $prepared 0] $prediction]
+} -result {fail {}}
+
+test check.part-too-few {a Monte Carlo of 233 samples fails as too few} -setup {
+    set kept $kowcompsizer::check::offset_samples
+    set kowcompsizer::check::offset_samples 233
+} -body {
+    set prepared [check_test::monte_carlo prepared-233 [check_test::offsets 233]]
+    lassign [check_test::summary [check_test::offset_part [check_test::offset_settings too-few $prepared 0]]] \
+        status failures
+    list $status [string match "offset Monte Carlo has too few samples: the 95 % interval of its sigma,\
+        * to * mV, reaches more than 10 % from the estimate * mV with 233 samples" [lindex $failures 0]]
+} -cleanup {
+    set kowcompsizer::check::offset_samples $kept
+} -result {pass 1}
+
+test check.part-exit {signoff sim exiting non-zero fails with its reason} -body {
+    set prepared [check_test::monte_carlo prepared-exit [check_test::offsets $kowcompsizer::check::offset_samples]]
+    check_test::write_text [file join $prepared sim.txt] \
+        "offset tt mismatch: 2 of 240 runs failed: ngspice: Timestep too small; see run.log\n"
+    lassign [check_test::summary [check_test::offset_part [check_test::offset_settings exit $prepared 1]]] \
+        status failures
+    list $status [string match "offset Monte Carlo failed: signoff sim exited with 1:\
+        offset tt mismatch: 2 of 240 runs failed: * (see *part/exit/offset_mc.log)" [lindex $failures 0]]
+} -result {{no row} 1}
+
+test check.part-no-tool {a signoff that cannot be started fails} -body {
+    set settings [check_test::offset_settings no-tool none 0 simulator no-such-signoff]
+    lassign [check_test::summary [check_test::offset_part $settings]] status failures
+    list $status [string match "offset Monte Carlo failed: signoff sim could not be run: *" [lindex $failures 0]]
+} -result {{no row} 1}
+
+test check.part-no-output {signoff sim that exits 0 and leaves nothing fails} -body {
+    lassign [check_test::summary [check_test::offset_part [check_test::offset_settings no-output none 0]]] \
+        status failures
+    list $status [string match "offset Monte Carlo not read: *no-output/offset_mc is missing, so *" [lindex $failures 0]]
+} -result {{no row} 1}
+
+test check.part-garbled {a garbled sample fails the offset part} -body {
+    set values [check_test::offsets $kowcompsizer::check::offset_samples]
+    dict set values 10100 1.2.3
+    set prepared [check_test::monte_carlo prepared-garbled $values]
+    check_test::summary [check_test::offset_part [check_test::offset_settings garbled $prepared 0]]
+} -match glob -result {{no row} {{offset Monte Carlo not read: sample 10100: vos_mv is "1.2.3", not a number *}}}
+
+test check.part-own-folder {the Monte Carlo may not write into the sign-off's folder} -body {
+    set settings [check_test::offset_settings own-folder none 0]
+    dict set settings monte_carlo [file dirname [dict get $settings signoff]]
+    check_test::fails {check_test::offset_part $settings} "the Monte Carlo folder * would overwrite the sign-off's *"
+} -result ok
+
+test check.part-report {the report's offset section lists the Monte Carlo and the sign-off's figure} -body {
+    set prepared [check_test::monte_carlo prepared-pass [check_test::offsets $kowcompsizer::check::offset_samples]]
+    set part [check_test::offset_part [check_test::offset_settings report $prepared 0]]
+    set lines [kowcompsizer::check::offset_section [dict create offset $part]]
+    lmap label {"Predicted sigma at tt, 1.0 of the bias" "Monte Carlo sigma" "95 % interval" "Error of the prediction"
+            Samples Mean "Seed (`--seed`)" "CPU of the Monte Carlo" "Sign-off's sigma, 40 samples (information)"} {
+        llength [lsearch -all -glob $lines "| $label | *"]
+    }
+} -result {1 1 1 1 1 1 1 1 1}
+
 # Prediction
 
 test check.plan {points come in rising scale with their prefixes} -body {
@@ -471,6 +834,8 @@ proc check_test::device_run {name prediction} {
     try {
         set status [kowcompsizer::check::run $prediction [list devices 1 corners tt jobs 1 \
             folder [file join $folder run] report [file join $folder prediction.md] \
+            simulator false monte_carlo [file join $folder offset_mc] \
+            monte_carlo_log [file join $folder offset_mc.log] \
             output $output progress $progress]]
     } finally {
         close $output
@@ -479,14 +844,15 @@ proc check_test::device_run {name prediction} {
     list $status [read_text [file join $folder stdout.txt]] [read_text [file join $folder prediction.md]]
 }
 
-test check.run-devices {devices predicted from the tables pass against .op at tt} -setup {
+test check.run-devices {devices predicted from the tables pass against .op at tt, with no Monte Carlo} -setup {
     check_test::use_tables $check_test::tables
 } -body {
     lassign [check_test::device_run pass [check_test::table_prediction]] status output report
     list $status [lindex [split [string trim $output] \n] end] \
         [regexp {\| xlatch_pp \| [^|]+ \| [^|]+ \| [+-]\d+\.\d % \|} $report] \
-        [file isfile [file join $check_test::work pass run tt check.sp]]
-} -result {0 {check prediction: PASS} 1 1}
+        [file isfile [file join $check_test::work pass run tt check.sp]] \
+        [file exists [file join $check_test::work pass offset_mc.log]] [string match "*offset*" $output$report]
+} -result {0 {check prediction: PASS} 1 1 0 0}
 
 test check.run-devices-off {an id predicted 50 % high fails the run, naming the device} -setup {
     check_test::use_tables $check_test::tables

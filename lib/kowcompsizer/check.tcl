@@ -1,4 +1,4 @@
-# Prediction check: the model's figures against fresh ngspice runs and the sign-off's report
+# Prediction check: the model's figures against fresh ngspice runs, our own offset Monte Carlo and the sign-off's report
 
 namespace eval kowcompsizer::check {
     # A figure more than this far off its simulation fails
@@ -39,6 +39,20 @@ namespace eval kowcompsizer::check {
     }
 
     variable device_keys {type d g s b w l nf id gm}
+
+    # Offset Monte Carlo. The 95 % interval of a sigma from n samples lies
+    # within 10 % of it only from n = 234 on, because its upper side is the
+    # wider one, so the count is 240 and not a round 200.
+    variable offset_samples 240
+    variable offset_seed 1
+    variable offset_width 0.10
+
+    # The offset bench ends its search at the sum of its eight steps (6.4 mV
+    # halved down to 0.05 mV) when the latch never makes a clean decision
+    variable offset_range_mv 12.75
+
+    # Samples of the sign-off's offset_sigma row
+    variable signoff_samples 40
 }
 
 proc kowcompsizer::check::fail {message} {
@@ -607,6 +621,7 @@ proc kowcompsizer::check::read_json {path} {
 # spec check and the spec.offset_sigma figure, which must agree. With a
 # netlist given, the report must have been made from that netlist.
 proc kowcompsizer::check::signoff_offset {path {netlist ""}} {
+    variable signoff_samples
     set report [read_json $path]
     if {![dict exists $report checks spec items]} {
         fail "$path: no spec check with items"
@@ -627,8 +642,8 @@ proc kowcompsizer::check::signoff_offset {path {netlist ""}} {
     if {![regexp {^(\S+) mV \(.*\) at tt, sigma of (\d+) samples$} $text -> shown samples]} {
         fail "$path: offset_sigma reads \"$text\", not a sigma in mV at tt"
     }
-    if {$samples != 40} {
-        fail "$path: offset_sigma is the sigma of $samples samples, not 40"
+    if {$samples != $signoff_samples} {
+        fail "$path: offset_sigma is the sigma of $samples samples, not $signoff_samples"
     }
     if {![dict exists $report figures spec.offset_sigma]} {
         fail "$path: no figure spec.offset_sigma"
@@ -680,6 +695,346 @@ proc kowcompsizer::check::signoff_dynamic {path} {
         dict set values $corner [expr {double($scale)}] $figure [expr {double($value)}]
     }
     return $values
+}
+
+# Offset Monte Carlo
+
+# The regularized lower incomplete gamma function P(a, x), by its series
+# below x = a + 1 and by its continued fraction (modified Lentz) above
+proc kowcompsizer::check::gamma_p {a x} {
+    package require math
+    if {$x <= 0} {
+        return 0.0
+    }
+    set scale [expr {exp($a * log($x) - $x - [math::ln_Gamma $a])}]
+    if {$x < $a + 1} {
+        set term [expr {1.0 / $a}]
+        set sum $term
+        for {set n 1} {$n < 1000} {incr n} {
+            set term [expr {$term * $x / ($a + $n)}]
+            set sum [expr {$sum + $term}]
+            if {abs($term) < abs($sum) * 1e-15} {
+                return [expr {$sum * $scale}]
+            }
+        }
+    } else {
+        set tiny 1e-300
+        set b [expr {$x + 1.0 - $a}]
+        set c [expr {1.0 / $tiny}]
+        set d [expr {1.0 / $b}]
+        set fraction $d
+        for {set n 1} {$n < 1000} {incr n} {
+            set an [expr {-$n * ($n - $a)}]
+            set b [expr {$b + 2.0}]
+            set d [expr {$an * $d + $b}]
+            if {abs($d) < $tiny} {
+                set d $tiny
+            }
+            set c [expr {$b + $an / $c}]
+            if {abs($c) < $tiny} {
+                set c $tiny
+            }
+            set d [expr {1.0 / $d}]
+            set step [expr {$d * $c}]
+            set fraction [expr {$fraction * $step}]
+            if {abs($step - 1.0) < 1e-15} {
+                return [expr {1.0 - $scale * $fraction}]
+            }
+        }
+    }
+    fail "the incomplete gamma function did not converge at a = $a, x = $x"
+}
+
+# The p quantile of the chi-square distribution with k degrees of freedom,
+# by bisection on its distribution function
+proc kowcompsizer::check::chi_square_quantile {p k} {
+    if {!($p > 0 && $p < 1) || !($k > 0)} {
+        fail "no chi-square quantile $p with $k degrees of freedom"
+    }
+    set low 0.0
+    set high [expr {$k + 10.0 * sqrt(2.0 * $k) + 50.0}]
+    if {[gamma_p [expr {$k / 2.0}] [expr {$high / 2.0}]] < $p} {
+        fail "the chi-square quantile $p with $k degrees of freedom lies beyond $high"
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[gamma_p [expr {$k / 2.0}] [expr {$middle / 2.0}]] < $p} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high) / 2.0}
+}
+
+# The 95 % interval of a sample sigma from count samples
+proc kowcompsizer::check::sigma_interval {sigma count} {
+    if {![string is integer -strict $count] || $count < 2} {
+        fail "a sigma needs 2 or more samples, not $count"
+    }
+    set freedom [expr {$count - 1}]
+    list [expr {$sigma * sqrt($freedom / [chi_square_quantile 0.975 $freedom])}] \
+        [expr {$sigma * sqrt($freedom / [chi_square_quantile 0.025 $freedom])}]
+}
+
+# Count, mean, sample sigma (n - 1) and the sigma's 95 % interval
+proc kowcompsizer::check::sample_statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "a sigma needs 2 or more samples, not $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    lassign [sigma_interval $sigma $count] low high
+    dict create count $count mean $mean sigma $sigma low $low high $high
+}
+
+# Whether a sigma's interval lies within offset_width of it on both sides
+proc kowcompsizer::check::narrow_enough {statistics} {
+    variable offset_width
+    set sigma [dict get $statistics sigma]
+    expr {[dict get $statistics low] >= (1 - $offset_width) * $sigma
+        && [dict get $statistics high] <= (1 + $offset_width) * $sigma}
+}
+
+# The line of signoff sim's output that says what went wrong, or ""
+proc kowcompsizer::check::sim_reason {text} {
+    foreach line [split $text \n] {
+        if {[regexp {runs failed|gave no value|^SIGNOFF ERROR|^row \S+, (missed|not measured)} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# Runs signoff sim on the offset bench with our own count and seed. Returns
+# the command, its log, the CPU time of all that it started, and a problem
+# that is "" when it exited 0.
+proc kowcompsizer::check::run_monte_carlo {settings} {
+    variable offset_samples
+    variable offset_seed
+    set folder [dict get $settings monte_carlo]
+    set target [file normalize $folder]
+    set own [file normalize [file dirname [dict get $settings signoff]]]
+
+    # signoff empties its --out folder first, so it must not be the
+    # sign-off's, nor a folder inside it or around it
+    if {$target eq $own || [string first $own/ $target] == 0 || [string first $target/ $own] == 0} {
+        fail "the Monte Carlo folder $folder would overwrite the sign-off's $own"
+    }
+
+    set command [list {*}[dict get $settings simulator] [dict get $settings config] offset \
+        --samples $offset_samples --seed $offset_seed --out $folder -j [dict get $settings jobs]]
+    set log [dict get $settings monte_carlo_log]
+    file mkdir [file dirname $log]
+    lassign [kowcompsizer::lut::cpu_seconds] -> before
+    set status [catch {exec {*}$command >& $log} message options]
+    lassign [kowcompsizer::lut::cpu_seconds] -> after
+
+    set problem ""
+    if {$status} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {
+                set problem "signoff sim exited with [lindex $code 2]"
+            }
+            CHILDKILLED {
+                set problem "signoff sim was killed by [lindex $code 2]"
+            }
+            default {
+                set problem "signoff sim could not be run: $message"
+            }
+        }
+    }
+    set text [expr {[file isfile $log] ? [kowcompsizer::read_text $log] : ""}]
+    set reason [sim_reason $text]
+    if {$reason ne ""} {
+        set problem [string trimleft "$problem: $reason" ": "]
+    }
+    dict create command $command log $log cpu [expr {$after - $before}] problem $problem
+}
+
+# Every sample's vos_mv, by seed, from signoff sim's run of the offset bench
+# in folder. The run must hold exactly count samples at tt, none of them the
+# sign-off's own, each with one finite vos_mv inside the bench's search
+# range, and the sigma of its own table must be that of the samples read.
+proc kowcompsizer::check::read_monte_carlo {folder count} {
+    variable offset_range_mv
+    variable signoff_samples
+    if {![file isdirectory $folder]} {
+        fail "$folder is missing, so signoff sim left no Monte Carlo run"
+    }
+    set runs [file join $folder spec offset]
+    if {![file isdirectory $runs]} {
+        fail "$runs is missing, so signoff sim ran no offset sample"
+    }
+
+    # Run folders
+    set found [dict create]
+    foreach run [glob -nocomplain -directory $runs *] {
+        if {![regexp {^tt_sample_(\d+)$} [file tail $run] -> seed] || ![file isdirectory $run]} {
+            fail "$run is not a mismatch sample at tt"
+        }
+        if {$seed <= $signoff_samples} {
+            fail "$run is a sample of the sign-off's own draw (seeds 1 to $signoff_samples)"
+        }
+        dict set found $seed $run
+    }
+    if {[dict size $found] != $count} {
+        fail "$runs holds [dict size $found] samples, $count were asked for"
+    }
+
+    # One vos_mv per sample
+    set values [dict create]
+    foreach seed [lsort -integer [dict keys $found]] {
+        set log [file join [dict get $found $seed] run.log]
+        if {![file isfile $log]} {
+            fail "sample $seed is missing: there is no $log"
+        }
+        set errors [kowcompsizer::lut::log_errors $log]
+        if {[llength $errors]} {
+            fail "sample $seed failed: \"[lindex $errors 0]\" (see $log)"
+        }
+        set printed [regexp -all -inline -line {^[ \t]*vos_mv[ \t]*=(.*)$} [kowcompsizer::read_text $log]]
+        if {![llength $printed]} {
+            fail "sample $seed is missing: $log has no vos_mv"
+        }
+        if {[llength $printed] > 2} {
+            fail "sample $seed printed vos_mv [expr {[llength $printed] / 2}] times (see $log)"
+        }
+        set value [string trim [lindex $printed 1]]
+        if {![finite $value]} {
+            fail "sample $seed: vos_mv is \"$value\", not a number (see $log)"
+        }
+        if {abs($value) > $offset_range_mv - 0.025} {
+            fail "sample $seed ended its search at $value mV, the end of the bench's range, so the latch\
+                made no clean decision or the offset is out of reach (see $log)"
+        }
+        dict set values $seed [expr {double($value)}]
+    }
+
+    # The run's own sigma
+    set statistics [sample_statistics [dict values $values]]
+    set table [file join $folder spec values.csv]
+    set listed [listed_sigma $table $count]
+    set sigma [dict get $statistics sigma]
+    if {abs($listed - $sigma) > 1e-6 * $sigma} {
+        fail "$table gives a sigma of $listed mV, the samples read [format %.7g $sigma] mV"
+    }
+    return $values
+}
+
+# The offset_sigma row of signoff sim's table, in mV, which must be the
+# sigma of count samples at tt on the extracted cell
+proc kowcompsizer::check::listed_sigma {path count} {
+    package require csv
+    set lines [split [string trim [read_file $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path: header \"[lindex $lines 0]\", not row,where,value,unit,netlist"
+    }
+    foreach line [lrange $lines 1 end] {
+        lassign [csv::split $line] row where value unit netlist
+        if {$row ne "offset_sigma"} {
+            continue
+        }
+        if {$where ne "tt, sigma of $count samples" || $unit ne "mV" || ![finite $value]} {
+            fail "$path: offset_sigma reads \"$line\", not a sigma in mV of $count samples at tt"
+        }
+        if {$netlist ne "layout"} {
+            fail "$path: offset_sigma was simulated on the $netlist, not the extracted cell"
+        }
+        return [expr {double($value)}]
+    }
+    fail "$path has no offset_sigma row"
+}
+
+# Part two: the predicted offset sigma at tt against our own Monte Carlo,
+# with the sign-off's 40-sample figure as information. Returns the judged row
+# (or ""), the failures, the Monte Carlo's figures and the sign-off's.
+proc kowcompsizer::check::offset_part {prediction settings progress} {
+    variable offset_samples
+    variable offset_seed
+    variable offset_width
+    variable signoff_samples
+    set part [dict create row "" failures {} predicted "" monte_carlo {} signoff {}]
+
+    # The sign-off's figure, which never fails the check
+    try {
+        set sigma [expr {1000 * [signoff_offset [dict get $settings signoff] [dict get $settings netlist]]}]
+        lassign [sigma_interval $sigma $signoff_samples] low high
+        dict set part signoff [dict create state read sigma $sigma low $low high $high count $signoff_samples]
+    } trap {KOWCOMPSIZER} message {
+        dict set part signoff [dict create state unread message $message]
+    }
+
+    try {
+        set key [scale_key $prediction tt 1.0]
+        set predicted [field_number $prediction "" corners tt points $key figures offset_sigma_v]
+    } trap {KOWCOMPSIZER} message {
+        dict lappend part failures "offset sigma not compared: $message"
+        return $part
+    }
+    dict set part predicted $predicted
+
+    # Our own draw
+    puts $progress "check prediction: offset Monte Carlo of $offset_samples samples at tt, seed $offset_seed,\
+        in [dict get $settings monte_carlo]"
+    set run [run_monte_carlo $settings]
+    set figures [dict merge [dict remove $run problem] \
+        [dict create seed $offset_seed asked $offset_samples folder [dict get $settings monte_carlo]]]
+    dict set part monte_carlo $figures
+    if {[dict get $run problem] ne ""} {
+        dict lappend part failures "offset Monte Carlo failed: [dict get $run problem] (see [dict get $run log])"
+        return $part
+    }
+    try {
+        set values [read_monte_carlo [dict get $settings monte_carlo] $offset_samples]
+    } trap {KOWCOMPSIZER} message {
+        dict lappend part failures "offset Monte Carlo not read: $message"
+        return $part
+    }
+    set statistics [sample_statistics [dict values $values]]
+    set seeds [lsort -integer [dict keys $values]]
+    dict set part monte_carlo [dict merge $figures $statistics \
+        [dict create first [lindex $seeds 0] last [lindex $seeds end]]]
+    if {![narrow_enough $statistics]} {
+        dict lappend part failures [format "offset Monte Carlo has too few samples: the 95 %% interval\
+            of its sigma, %.3f to %.3f mV, reaches more than %g %% from the estimate %.3f mV\
+            with %d samples" [dict get $statistics low] [dict get $statistics high] \
+            [expr {100 * $offset_width}] [dict get $statistics sigma] [dict get $statistics count]]
+    }
+    dict set part row [judge offset_sigma_v cell tt $key $predicted [expr {[dict get $statistics sigma] / 1000.0}]]
+    return $part
+}
+
+# The offset part's lines for stdout
+proc kowcompsizer::check::offset_lines {part} {
+    set lines {}
+    set row [dict get $part row]
+    if {$row ne ""} {
+        set figures [dict get $part monte_carlo]
+        lappend lines [format "offset sigma %#.3g mV from %d samples (95 %% %#.3g to %#.3g mV),\
+            predicted %#.3g mV (%s)" [dict get $figures sigma] [dict get $figures count] \
+            [dict get $figures low] [dict get $figures high] [expr {1000 * [dict get $row predicted]}] \
+            [percent $row]]
+    }
+    set signoff [dict get $part signoff]
+    if {[dict get $signoff state] eq "read"} {
+        lappend lines [format "sign-off's offset sigma %#.3g mV from %d samples (95 %% %#.3g to %#.3g mV),\
+            information only" [dict get $signoff sigma] [dict get $signoff count] \
+            [dict get $signoff low] [dict get $signoff high]]
+    } else {
+        lappend lines "sign-off's offset sigma not read (information only): [dict get $signoff message]"
+    }
+    return $lines
 }
 
 # Running ngspice
@@ -808,6 +1163,10 @@ proc kowcompsizer::check::defaults {cell} {
         netlist [file join build views $cell $cell.spice] \
         signoff [file join build signoff $cell report.json] \
         values [file join build signoff $cell spec values.csv] \
+        config [file join signoff $cell.toml] \
+        simulator {signoff sim} \
+        monte_carlo build/check/offset_mc \
+        monte_carlo_log build/check/offset_mc.log \
         output stdout \
         progress stderr
 }
@@ -860,14 +1219,10 @@ proc kowcompsizer::check::run {prediction {settings {}}} {
     set offset ""
     set dynamic ""
     if {!$devices_only} {
-        try {
-            set sigma [signoff_offset [dict get $settings signoff] [dict get $settings netlist]]
-            set predicted [field_number $prediction "" corners tt points [scale_key $prediction tt 1.0] \
-                figures offset_sigma_v]
-            set offset [judge offset_sigma_v cell tt [scale_key $prediction tt 1.0] $predicted $sigma]
-            lappend rows $offset
-        } trap {KOWCOMPSIZER} message {
-            lappend failures "offset sigma not compared: $message"
+        set offset [offset_part $prediction $settings $progress]
+        lappend failures {*}[dict get $offset failures]
+        if {[dict get $offset row] ne ""} {
+            lappend rows [dict get $offset row]
         }
         if {[catch {signoff_dynamic [dict get $settings values]} dynamic]} {
             set dynamic [list unread $dynamic]
@@ -887,13 +1242,22 @@ proc kowcompsizer::check::run {prediction {settings {}}} {
         simulator $simulator verdict $verdict]
 
     lassign [kowcompsizer::lut::cpu_seconds] own_end children_end
-    puts $progress [format "check prediction: %d ngspice runs, %.1f s of CPU (ngspice %.1f s,\
-        this process with the model %.1f s)" \
+    set text [format "check prediction: %d ngspice runs, %.1f s of CPU (ngspice %.1f s," \
         [expr {[llength $plans] + 1}] \
         [expr {$own_end - $own_start + $children_end - $children_start}] \
-        [expr {$children_end - $children_start}] [expr {$own_end - $own_start}]]
+        [expr {$children_end - $children_start}]]
+    if {$offset ne "" && [dict exists $offset monte_carlo cpu]} {
+        append text [format " of which the offset Monte Carlo under signoff sim %.1f s," \
+            [dict get $offset monte_carlo cpu]]
+    }
+    puts $progress [format "%s this process with the model %.1f s)" $text [expr {$own_end - $own_start}]]
     foreach line $failures {
         puts $output "check prediction: $line"
+    }
+    if {$offset ne ""} {
+        foreach line [offset_lines $offset] {
+            puts $output "check prediction: $line"
+        }
     }
     puts $output "check prediction: worst [worst_line [worst $rows]]"
     puts $output "check prediction: wrote [dict get $settings report]"
@@ -944,7 +1308,7 @@ proc kowcompsizer::check::write_report {path data} {
     if {!$devices_only} {
         append text " The cell itself was also held at the frozen point, with the integration and latch\
             nodes driven at their predicted voltages and the tail node free, and the offset sigma was\
-            read from the sign-off's report `[dict get $settings signoff]`."
+            compared with our own Monte Carlo of the offset bench on the extracted cell."
     }
     append text " A figure fails when its error, (predicted - simulated) / simulated, is more than\
         $bar %, or when the simulated value is exactly zero."
@@ -1075,17 +1439,56 @@ proc kowcompsizer::check::write_report {path data} {
 }
 
 proc kowcompsizer::check::offset_section {data} {
+    variable offset_width
+    set part [dict get $data offset]
+    set figures [dict get $part monte_carlo]
+    set signoff [dict get $part signoff]
+    set row [dict get $part row]
     set lines [list "## Offset" ""]
-    set offset [dict get $data offset]
-    if {$offset eq ""} {
-        lappend lines "The offset sigma was not compared (see the failures above)." ""
-        return $lines
+
+    set text "The predicted offset sigma at tt is judged against our own Monte Carlo of the offset bench\
+        on the extracted cell"
+    if {[dict exists $figures command]} {
+        append text ", run as `[join [dict get $figures command]]` (log in `[dict get $figures log]`)"
     }
-    lappend lines "The sign-off's figure is the standard deviation of its 40 mismatch samples at tt,\
-        after extraction." ""
-    lappend lines [cells Figure Predicted Sign-off Error] [cells --- --- --- ---] \
-        [cells "offset sigma at tt, [dict get $offset scale] of the bias" \
-            [si [dict get $offset predicted] V] [si [dict get $offset simulated] V] [percent $offset]] ""
+    append text [format ". Its 95 %% interval comes from the chi-square distribution with n - 1 degrees\
+        of freedom and must lie within %g %% of the estimate on both sides. The sign-off's own figure\
+        from its 40 samples is listed for information and never fails the check." [expr {100 * $offset_width}]]
+    lappend lines $text ""
+    if {$row eq ""} {
+        lappend lines "The Monte Carlo gave no sigma to judge (see the failures above)." ""
+    }
+
+    lappend lines [cells Figure Value] [cells --- ---]
+    if {[dict get $part predicted] ne ""} {
+        lappend lines [cells "Predicted sigma at tt, 1.0 of the bias" \
+            [format "%.3f mV" [expr {1000 * [dict get $part predicted]}]]]
+    }
+    if {$row ne ""} {
+        set sigma [dict get $figures sigma]
+        lappend lines [cells "Monte Carlo sigma" [format "%.3f mV" $sigma]] \
+            [cells "95 % interval" [format "%.3f to %.3f mV (%+.1f %%, %+.1f %%)" \
+                [dict get $figures low] [dict get $figures high] \
+                [expr {100 * ([dict get $figures low] / $sigma - 1)}] \
+                [expr {100 * ([dict get $figures high] / $sigma - 1)}]]] \
+            [cells "Error of the prediction" [percent $row]] \
+            [cells Samples "[dict get $figures count] (seeds [dict get $figures first] to [dict get $figures last])"] \
+            [cells Mean [format "%.3f mV" [dict get $figures mean]]]
+    }
+    if {[dict exists $figures seed]} {
+        lappend lines [cells "Seed (`--seed`)" [dict get $figures seed]]
+    }
+    if {[dict exists $figures cpu]} {
+        lappend lines [cells "CPU of the Monte Carlo" [format "%.1f s" [dict get $figures cpu]]]
+    }
+    if {[dict get $signoff state] eq "read"} {
+        lappend lines [cells "Sign-off's sigma, [dict get $signoff count] samples (information)" \
+            [format "%.3f mV (95 %% %.3f to %.3f mV)" [dict get $signoff sigma] [dict get $signoff low] \
+                [dict get $signoff high]]]
+    } else {
+        lappend lines [cells "Sign-off's sigma (information)" "not read: [dict get $signoff message]"]
+    }
+    lappend lines ""
     return $lines
 }
 
