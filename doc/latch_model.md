@@ -32,7 +32,7 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 |---|---|---|
 | id and gm of every device | `.op` of the device alone at its predicted voltages, 11 corners and 3 bias points (`make check`) | within 6.6 % and 5.9 % on the sized cell (the mirror device at sf_cold), 7.2 % on the first cut |
 | tail current, tail node, pair VGS | `.op` of the whole cell held at the frozen point (`make check`) | within 3.3 %, 2.0 % and 0.6 % on the sized cell |
-| offset sigma | samples of the extracted cell at tt | sized cell: 1.203 mV against 1.129 mV from 300 samples (`signoff sim ... offset --samples 300`, run here on the sources of f988acf, 2026-12-23), +6.6 %, and against 0.857 mV from the sign-off's 40, +40.3 %, which fails the check (`kowcompsizer:test:flow-make-check`). First cut: 1.39 mV against about 1.40 mV pooled over 160 samples of three seeds |
+| offset sigma | samples of the extracted cell at tt | sized cell: 1.203 mV against 1.126 mV (95 % 1.034 to 1.237 mV) from the check's own 240 samples of seed 1, +6.8 % (`make check` here at commit d68e591), and against 1.129 mV from 300 samples (`signoff sim ... offset --samples 300`, run here on the sources of f988acf, 2026-12-23), +6.6 %. The sign-off's 40 samples gave 0.857 mV (95 % 0.702 to 1.101 mV), which the check lists as information only. First cut: 1.39 mV against about 1.40 mV pooled over 160 samples of three seeds |
 | integration kick | a scratch schematic probe with the 48 um2 pair at ff_hot, not kept in the repository | 0.46 V against 0.51 V; `tests/model.test`, `model.kick-hand`, checks the arithmetic |
 | pair gm/ID in weak inversion | 1/(n kT/q) with n from the table's subthreshold slope (`tests/model.test`, `model.weak-inversion`) | within 3 % |
 | energy per branch | a 0 V meter on each branch of the schematic (`make energy-study`) | within 20 % but the sized cell's latch pfets at tt (`doc/energy.md`) |
