@@ -198,3 +198,33 @@ The latch-node cut and the clock gated by the controller change the architecture
      - None in the repository.
 
 The reviewer found sound: the hold of the decision until ``clk`` falls at ff_hot, fs_hot and sf_hot (winner at or above 1.245 V, loser at or below 32 uV), the powered-down current at every corner (0.017 nA to 3.31 nA), the offset without mismatch (under 0.2 uV from a 3 uV search at every corner, no hysteresis), 0.1 fF on one latch node (56 uV to 100 uV, 0.5 fF gave up to 488 uV), the first decision after one period and after 98.75 us idle at ff_hot, sf_hot and ss_cold, inputs down to 1 nV, 10 ns and 20 ns ``clk`` edges, and kickback unchanged from the first cut (9.9 mV to 11.9 mV onto 500 fF, against the 1 mV stretch row).
+
+Review of the ranking, the offset check and the simulation budget
+-----------------------------------------------------------------
+
+After the sizer landed, the sized cell missed the energy row while a recorded attempt with the 32 um2 pair met every limit, and the prediction check failed on the offset against the sign-off's low 40-sample draw. The plan changed in the sizer's ranking, the prediction check's own Monte Carlo, the solver of the benches and the budget, and one reviewer who had no part in the changes read it and checked it by hand calculation. Rows T2 and T4 concern the S-curve bench of a later issue and are not entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - T1
+     - The limit step was pass or fail, so when no candidate passed it the target step decided alone, and it returned a 204 fJ, 140 ns candidate over a 190 fJ, 200 ns one that kept every limit.
+     - high
+     - Step 1 of the ranking is graded: the largest ratio over every figure, corner and bias point of the figure with its allowance to its limit, counted as 1 at or below 1. Candidates that keep every limit tie there and go on to the targets and then to the energy at tt. When none keeps them, the closest wins and the sizer names the rows that bind (``doc/sizing.md``).
+     - ``tests/size.test``: ``size.rank-energy-limit-first`` and ``size.rank-energy-limit-second`` (the two candidates in both orders, the 190 fJ one wins), ``size.rank-energy-limit-allowed`` (the same with the model's allowances, where both break the limit and the closer wins), ``size.rank-none-kept`` (no candidate keeps every limit, the closest wins and its binding rows are named), ``size.rank-limits-before-targets`` and ``size.rank-targets-after-limits``.
+   * - T3
+     - The CPU budget left out the loading of the models in each process and a second sizer run, and came to 93 min to 113 min of CPU, over 60 min on two cores.
+     - high
+     - Every budget figure is a whole process as ``/usr/bin/time`` measured it. The wrong-L fault runs only the device part of the check. The energy-offset curve comes from candidates the search has already refined, and the search is bounded by a count of candidates (240).
+     - Whole CI runs pinned to two cores before and after the solver change, in ``doc/ci_budget.md``.
+   * - T5
+     - Only the offset-sigma row had an allowance for the spread of its 40-sample estimate. At the 1.47 mV cap the total-offset row's 99.9 % point is 6.38 mV, and noise let up to 333 uV fails a fresh draw at one of nine corners 3.1 % of the time.
+     - medium
+     - The limit step holds the offset sigma with its model allowance, sigma', under 2.0 mV / 1.36, and systematic + 3 x 1.36 sigma' + 3.09 sigma' / sqrt(40) inside 6.0 mV, with 1.36 and 3.09 computed from the limits file's 40 samples at 99.9 %. The model has no noise row yet, so the noise allowance comes with the noise method.
+     - ``tests/size.test``: ``size.offset-sigma-allowance`` and ``size.offset-total-allowance`` (just inside and just past each bound), ``size.pair-floor``. ``tests/stats.test``: ``stats.sigma-spread`` (1.3592 against chi-square(39) = 72.055 at 99.9 %) and the normal quantile 3.0902.

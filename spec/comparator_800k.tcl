@@ -40,23 +40,23 @@ targets {
 }
 
 # Wiring capacitance per net in F that the sizer budgets for the layout,
-# from the extraction of layout/comparator.tcl drawn with a candidate record
-# of the latch cut and the controller's clock (sign-off pex, run here on
-# 2026-12-23), rounded up to the larger of each pair of nets
+# from the extraction of layout/comparator.tcl drawn with the record that
+# the sizer returned with the earlier budget (sign-off pex, run here on
+# 2026-12-24), rounded up to the larger of each pair of nets
 wiring {
-    dip    5.71e-15
-    din    5.71e-15
-    lp     5.86e-15
-    ln     5.86e-15
+    dip    5.77e-15
+    din    5.77e-15
+    lp     5.88e-15
+    ln     5.88e-15
     tail   4.02e-15
-    tail_a 0.63e-15
-    cut_p  0.09e-15
-    cut_n  0.09e-15
-    tail_b 11.27e-15
-    tail_s 11.35e-15
-    outp   0.53e-15
-    outn   0.53e-15
-    clk    3.35e-15
-    en     1.68e-15
-    ibias  20.35e-15
+    tail_a 0.65e-15
+    cut_p  0.10e-15
+    cut_n  0.10e-15
+    tail_b 13.34e-15
+    tail_s 13.53e-15
+    outp   0.55e-15
+    outn   0.55e-15
+    clk    3.39e-15
+    en     1.89e-15
+    ibias  24.73e-15
 }

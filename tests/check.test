@@ -323,31 +323,6 @@ test check.dynamic-garbled {a dynamic row that does not read fails} -body {
 
 # Offset statistics
 
-test check.chi-square-table {chi-square quantiles agree with tabled values to 4 significant figures} -body {
-    set misses {}
-    foreach {freedom low high} {
-        1   0.0009821 5.0239
-        9   2.7004    19.023
-        10  3.2470    20.483
-        39  23.654    58.120
-        100 74.222    129.561
-        199 161.826   239.960
-    } {
-        foreach p {0.025 0.975} table [list $low $high] {
-            set found [kowcompsizer::check::chi_square_quantile $p $freedom]
-            if {abs($found / $table - 1) > 1e-4} {
-                lappend misses "$freedom at $p: $found, table $table"
-            }
-        }
-    }
-    return $misses
-} -result {}
-
-test check.chi-square-garbled {a quantile outside 0 to 1 or without degrees of freedom fails} -body {
-    list [check_test::fails {kowcompsizer::check::chi_square_quantile 1.0 10} "no chi-square quantile 1.0*"] \
-        [check_test::fails {kowcompsizer::check::chi_square_quantile 0.5 0} "no chi-square quantile 0.5 with 0*"]
-} -result {ok ok}
-
 test check.interval-known {mean, sigma and interval of ten known offsets} -body {
     set statistics [kowcompsizer::check::sample_statistics {0.45 -1.21 0.88 2.03 -0.37 -1.66 0.12 1.49 -0.95 0.31}]
     # Python's statistics.stdev, and the tabled chi-square quantiles of 9 degrees of freedom
@@ -363,7 +338,7 @@ test check.interval-one-sample {one sample has no sigma and fails} -body {
 
 test check.interval-edge {233 samples reach past 10 % above the sigma, 234 lie within} -body {
     lmap count {233 234} {
-        lassign [kowcompsizer::check::sigma_interval 1.13 $count] low high
+        lassign [kowcompsizer::stats::sigma_interval 1.13 $count] low high
         list $count [format %.4f [expr {$high / 1.13}]] \
             [kowcompsizer::check::narrow_enough [dict create sigma 1.13 low $low high $high]]
     }
@@ -376,7 +351,7 @@ test check.interval-sides {an interval just past 10 % on either side fails, one 
 } -result {0 0 1}
 
 test check.samples-enough {the check's own sample count gives an interval within 10 %} -body {
-    lassign [kowcompsizer::check::sigma_interval 1.0 $kowcompsizer::check::offset_samples] low high
+    lassign [kowcompsizer::stats::sigma_interval 1.0 $kowcompsizer::check::offset_samples] low high
     kowcompsizer::check::narrow_enough [dict create sigma 1.0 low $low high $high]
 } -result 1
 

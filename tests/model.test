@@ -273,6 +273,33 @@ test model.kick-hand {the integration node's kick is 0.4 of the pair's new chann
         [expr {[dict get $details kick_v] > 0.1 && [dict get $details kick_v] < 1.0}]
 } -result {1 1}
 
+# During the hold the cut device under the winning latch node conducts with
+# that node's level as its VGS. One 5 ns step moves the level by 2 I t / C,
+# with I of that device from the tables, and no time moves it not at all.
+test model.hold-decay-hand {one step of the hold moves the level by twice the cut device's current over the capacitance} -body {
+    set point [dict get [model_test::latch_point ff_hot 0.8] points 0.8]
+    set record [kowcompsizer::record::load [file join $model_test::cases latch_controller.json]]
+    set kowcompsizer::model::corner ff_hot
+    kowcompsizer::model::load_cell $record
+    set nodes [dict get $point nodes]
+    set level 0.3
+    set hand [dict create lp $level tail_a $level cut_n $level tail_b 0.0]
+    set current [dict get [kowcompsizer::model::device xcut_n2 [dict merge $nodes $hand]] id]
+    set stepped [kowcompsizer::model::hold_decay $nodes $level 50e-15 5e-9]
+    list [model_test::within [expr {$level - $stepped}] [expr {2 * $current * 5e-9 / 50e-15}] 1e-9] \
+        [expr {$current > 1e-10}] [kowcompsizer::model::hold_decay $nodes $level 50e-15 0.0]
+} -result {1 1 0.3}
+
+# The cut conducts orders of magnitude more at ff_hot than at tt, so the
+# hold pulls the resting level down there and hardly at tt
+test model.hold-decay-corners {the hold lowers the resting level at ff_hot and leaves it at tt} -body {
+    set fast [dict get [model_test::latch_point ff_hot 0.8] points 0.8 details]
+    set typical [dict get [model_test::latch_point tt 0.8] points 0.8 details]
+    list [expr {[dict get $fast end_level_v] - [dict get $fast hold_level_v] > 0.01}] \
+        [expr {[dict get $typical end_level_v] - [dict get $typical hold_level_v] < 0.002}] \
+        [expr {[dict get $fast hold_level_v] > 0.0}]
+} -result {1 1 1}
+
 test model.unknown-topology {a record with an unknown topology option fails, naming it} -body {
     set text [model_test::read_text [file join $model_test::cases latch_controller.json]]
     set path [file join $model_test::work nokit_topology.json]

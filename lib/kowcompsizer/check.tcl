@@ -699,84 +699,6 @@ proc kowcompsizer::check::signoff_dynamic {path} {
 
 # Offset Monte Carlo
 
-# The regularized lower incomplete gamma function P(a, x), by its series
-# below x = a + 1 and by its continued fraction (modified Lentz) above
-proc kowcompsizer::check::gamma_p {a x} {
-    package require math
-    if {$x <= 0} {
-        return 0.0
-    }
-    set scale [expr {exp($a * log($x) - $x - [math::ln_Gamma $a])}]
-    if {$x < $a + 1} {
-        set term [expr {1.0 / $a}]
-        set sum $term
-        for {set n 1} {$n < 1000} {incr n} {
-            set term [expr {$term * $x / ($a + $n)}]
-            set sum [expr {$sum + $term}]
-            if {abs($term) < abs($sum) * 1e-15} {
-                return [expr {$sum * $scale}]
-            }
-        }
-    } else {
-        set tiny 1e-300
-        set b [expr {$x + 1.0 - $a}]
-        set c [expr {1.0 / $tiny}]
-        set d [expr {1.0 / $b}]
-        set fraction $d
-        for {set n 1} {$n < 1000} {incr n} {
-            set an [expr {-$n * ($n - $a)}]
-            set b [expr {$b + 2.0}]
-            set d [expr {$an * $d + $b}]
-            if {abs($d) < $tiny} {
-                set d $tiny
-            }
-            set c [expr {$b + $an / $c}]
-            if {abs($c) < $tiny} {
-                set c $tiny
-            }
-            set d [expr {1.0 / $d}]
-            set step [expr {$d * $c}]
-            set fraction [expr {$fraction * $step}]
-            if {abs($step - 1.0) < 1e-15} {
-                return [expr {1.0 - $scale * $fraction}]
-            }
-        }
-    }
-    fail "the incomplete gamma function did not converge at a = $a, x = $x"
-}
-
-# The p quantile of the chi-square distribution with k degrees of freedom,
-# by bisection on its distribution function
-proc kowcompsizer::check::chi_square_quantile {p k} {
-    if {!($p > 0 && $p < 1) || !($k > 0)} {
-        fail "no chi-square quantile $p with $k degrees of freedom"
-    }
-    set low 0.0
-    set high [expr {$k + 10.0 * sqrt(2.0 * $k) + 50.0}]
-    if {[gamma_p [expr {$k / 2.0}] [expr {$high / 2.0}]] < $p} {
-        fail "the chi-square quantile $p with $k degrees of freedom lies beyond $high"
-    }
-    for {set step 0} {$step < 100} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[gamma_p [expr {$k / 2.0}] [expr {$middle / 2.0}]] < $p} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    expr {($low + $high) / 2.0}
-}
-
-# The 95 % interval of a sample sigma from count samples
-proc kowcompsizer::check::sigma_interval {sigma count} {
-    if {![string is integer -strict $count] || $count < 2} {
-        fail "a sigma needs 2 or more samples, not $count"
-    }
-    set freedom [expr {$count - 1}]
-    list [expr {$sigma * sqrt($freedom / [chi_square_quantile 0.975 $freedom])}] \
-        [expr {$sigma * sqrt($freedom / [chi_square_quantile 0.025 $freedom])}]
-}
-
 # Count, mean, sample sigma (n - 1) and the sigma's 95 % interval
 proc kowcompsizer::check::sample_statistics {values} {
     set count [llength $values]
@@ -793,7 +715,7 @@ proc kowcompsizer::check::sample_statistics {values} {
         set squares [expr {$squares + ($value - $mean) ** 2}]
     }
     set sigma [expr {sqrt($squares / ($count - 1))}]
-    lassign [sigma_interval $sigma $count] low high
+    lassign [kowcompsizer::stats::sigma_interval $sigma $count] low high
     dict create count $count mean $mean sigma $sigma low $low high $high
 }
 
@@ -969,7 +891,7 @@ proc kowcompsizer::check::offset_part {prediction settings progress} {
     # The sign-off's figure, which never fails the check
     try {
         set sigma [expr {1000 * [signoff_offset [dict get $settings signoff] [dict get $settings netlist]]}]
-        lassign [sigma_interval $sigma $signoff_samples] low high
+        lassign [kowcompsizer::stats::sigma_interval $sigma $signoff_samples] low high
         dict set part signoff [dict create state read sigma $sigma low $low high $high count $signoff_samples]
     } trap {KOWCOMPSIZER} message {
         dict set part signoff [dict create state unread message $message]

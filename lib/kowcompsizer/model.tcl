@@ -760,10 +760,15 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     set c_winner [expr {$c_latch + $c_integration}]
     set c_rest [expr {$c_tail + $c_integration + [net_capacitance tail_a $frozen $wiring]}]
     set end_level [expr {($c_winner * $cut_level + $c_rest * $tail_v) / ($c_winner + $c_rest)}]
+    set decided_time [expr {max(0.0, $half_period - $tdec)}]
+    set hold_level $end_level
+    if {!$nor_cut} {
+        set hold_level [hold_decay $frozen $end_level [expr {$c_winner + $c_rest}] $decided_time]
+    }
     set energy [dict create]
     set resting [dict merge $nodes [dict create clk 0.0 lp $vdd ln $vdd rst 0.0 rst_b $vdd outp 0.0 outn 0.0 go $vdd]]
-    set held [dict merge $nodes [dict create lp $vdd ln $end_level dip $end_level din $end_level \
-        tail $end_level outp 0.0 outn $vdd go 0.0]]
+    set held [dict merge $nodes [dict create lp $vdd ln $hold_level dip $hold_level din $hold_level \
+        tail $hold_level outp 0.0 outn $vdd go 0.0]]
 
     # Buffers: the winning output and its load, crossover while the winning
     # latch node falls through the buffer and while the reset pfet lifts it
@@ -792,7 +797,6 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
         dict set dipping lp [expr {$loser_low + ($index + 0.5) * $dip_step}]
         set q_dip [expr {$q_dip + 2 * [dict get [device xbuf_pp $dipping] id] * $dip_step / $dip_slope}]
     }
-    set decided_time [expr {max(0.0, $half_period - $tdec)}]
     lassign [settling $nodes $cut_level $end_level $c_winner $units $decided_time] q_settle
     set q_leak [expr {$q_settle + $decided_time * [off_current xbuf_pp $held]
         + $half_period * ([off_current xbuf_pp $resting] + [off_current xbuf_pn $resting])}]
@@ -806,9 +810,9 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
     # tail at the clk edge is already in the tail's swing, and the mirror
     # returns it to vss, so it is kept only as a detail.
     set q_shared [swing_charge {tail_a tail_b} $frozen 0.0 [dict get $frozen tail_b] $wiring]
-    set refill [dict merge $reset [dict create ln $end_level dip $end_level din $end_level tail $end_level]]
-    set q_reset [expr {[swing_charge ln $refill $end_level $vdd $wiring]
-        + [swing_charge {dip din tail} $reset $end_level $tail_reset $wiring]
+    set refill [dict merge $reset [dict create ln $hold_level dip $hold_level din $hold_level tail $hold_level]]
+    set q_reset [expr {[swing_charge ln $refill $hold_level $vdd $wiring]
+        + [swing_charge {dip din tail} $reset $hold_level $tail_reset $wiring]
         + [swing_charge {dip din} [dict merge $reset [dict create tail $tail_reset]] $tail_reset $precharge $wiring]
         + 2 * $pushed}]
     set q_reset_leak [expr {$half_period * [off_current xreset_ln $held]}]
@@ -990,6 +994,7 @@ proc kowcompsizer::model::point {record scale vdd wiring} {
             q_latch_fight_c $q_fight \
             q_nor_crossover_c $q_nor_crossover \
             end_level_v $end_level \
+            hold_level_v $hold_level \
             cut_level_v $cut_level \
             q_settle_c $q_settle] \
         nodes $frozen \
@@ -1019,6 +1024,27 @@ proc kowcompsizer::model::settling {nodes start end c_winner units duration} {
         set time [expr {$time + $step}]
     }
     list $charge $level
+}
+
+# The latch cut during the hold. In each half stack the device under the
+# winning latch node has that node's resting level as its gate-source
+# voltage, with the mirror holding its source near vss. At the fast hot
+# corners that passes several nanoamperes, which pull the winning latch,
+# integration and tail nodes further down until clk falls. Returns the level
+# they reach.
+proc kowcompsizer::model::hold_decay {nodes level capacitance duration} {
+    set state [dict merge $nodes [dict create tail_b 0.0]]
+    set time 0.0
+    while {$time < $duration && $level > 0.0} {
+        set step [expr {min(5e-9, $duration - $time)}]
+        dict set state lp $level
+        dict set state tail_a $level
+        dict set state cut_n $level
+        set through [expr {2 * [dict get [device xcut_n2 $state] id]}]
+        set level [expr {max(0.0, $level - $through * $step / $capacitance)}]
+        set time [expr {$time + $step}]
+    }
+    return $level
 }
 
 # Threshold mismatch of the difference between the two halves of a group

@@ -85,8 +85,8 @@ namespace eval kowcompsizer::size {
     variable allowances {
         offset_sigma      {factor 1.0072 add 0}
         offset_systematic {factor 1      add 0.05e-3}
-        decision_time     {factor 1.352  add 0}
-        energy            {factor 1.1267 add 0}
+        decision_time     {factor 1.353  add 0}
+        energy            {factor 1.0627 add 0}
         powerdown_current {factor 1.076  add 0.07e-9}
         area              {factor 1      add 0}
     }
@@ -461,9 +461,12 @@ proc kowcompsizer::size::evaluate {records labels} {
         set records [lrange $records 0 [expr {$room - 1}]]
         set labels [lrange $labels 0 [expr {$room - 1}]]
     }
+    set number $spent
     incr spent [llength $records]
     set candidates {}
     foreach outcome [evaluate_all $records $screen_corners $scales] record $records label $labels {
+        incr number
+        set label "#$number $label"
         set candidate [dict create label $label record $record area [pair_area $record] drawn 1]
         lassign $outcome status result
         if {$status ne "ok"} {
