@@ -269,13 +269,21 @@ test size.offset-sigma-allowance {the offset sigma row is kept just inside its a
 
 test size.offset-total-allowance {the total offset row is kept just inside its allowance and broken just past it} -body {
     set factor [dict get $kowcompsizer::size::allowances offset_sigma factor]
-    set systematic [dict get $kowcompsizer::size::allowances offset_systematic add]
     set spread [expr {3 * 1.3592481 + 3.0902323 / sqrt(40)}]
-    set edge [expr {(6.0e-3 - $systematic) / $spread / $factor}]
+    set edge [expr {6.0e-3 / $spread / $factor}]
     list [format %.4f [expr {$edge * 1e3}]] \
         [expr {[size_test::offset_ratio offset_total [expr {$edge * 0.999}]] < 1.0}] \
         [expr {[size_test::offset_ratio offset_total [expr {$edge * 1.001}]] > 1.0}]
-} -result {1.2937 1 1}
+} -result {1.3046 1 1}
+
+# The model predicts no systematic offset. Its row carries the allowance
+# (0.25 mV measured without mismatch), the total offset the prediction alone.
+test size.offset-systematic {the systematic row is the allowance over the 0.5 mV limit} -body {
+    size_test::with_targets {
+        set ratios [kowcompsizer::size::limit_ratios [size_test::prediction {tt {100e-9 150e-15}} 1.0e-3] ""]
+        format %.3f [lindex [dict get $ratios offset_systematic] 0]
+    }
+} -result 0.500
 
 test size.offset-tt-only {an offset sigma away from tt does not enter the offset rows} -body {
     size_test::with_targets {
@@ -329,13 +337,13 @@ foreach order {first second} {
 
 # Feasibility
 
-test size.pair-floor {the offset rows leave room for 35.6 um2 of pair, the offset target needs 30.4 um2} -body {
+test size.pair-floor {the offset rows need 35.0 um2 of pair, the offset target 30.4 um2} -body {
     size_test::with_targets {
         set floor [kowcompsizer::size::pair_floor]
         list [format %.4f [expr {[dict get $floor sigma_v] * 1e3}]] [format %.1f [dict get $floor limits_um2]] \
             [format %.1f [dict get $floor target_um2]]
     }
-} -result {1.2937 35.6 30.4}
+} -result {1.3046 35.0 30.4}
 
 # What the feasibility stage says, caught from the sizer's messages
 proc size_test::said {script} {

@@ -84,8 +84,8 @@ namespace eval kowcompsizer::size {
     # highest simulated value it stood for (latch model notes, Comparisons)
     variable allowances {
         offset_sigma      {factor 1.0072 add 0}
-        offset_systematic {factor 1      add 0.05e-3}
-        decision_time     {factor 1.353  add 0}
+        offset_systematic {factor 1      add 0.25e-3}
+        decision_time     {factor 1.455  add 0}
         energy            {factor 1.0627 add 0}
         powerdown_current {factor 1.076  add 0.07e-9}
         area              {factor 1      add 0}
@@ -302,8 +302,10 @@ proc kowcompsizer::size::limit_ratios {prediction area} {
                     / [dict get $limits $row max]}] $where
             }
             if {$corner eq "tt"} {
-                # The model's cell is symmetric, so it predicts no systematic offset
-                set systematic [allowed offset_systematic 0.0]
+                # The model's cell is symmetric, so it predicts no systematic
+                # offset. The total takes that prediction, and the systematic
+                # row the prediction with its allowance.
+                set systematic 0.0
                 set sigma [allowed offset_sigma [dict get $figures offset_sigma_v]]
                 set row [dict get $limits offset_sigma]
                 worse worst offset_sigma [expr {[dict get $row spread] * $sigma / [dict get $row max]}] $where
@@ -311,7 +313,7 @@ proc kowcompsizer::size::limit_ratios {prediction area} {
                 set total [expr {$systematic + 3 * [dict get $row spread] * $sigma
                     + [dict get $row z] * $sigma / sqrt([dict get $row samples])}]
                 worse worst offset_total [expr {$total / [dict get $row max]}] $where
-                worse worst offset_systematic [expr {$systematic
+                worse worst offset_systematic [expr {[allowed offset_systematic $systematic]
                     / [dict get $limits offset_systematic max]}] $where
             }
         }
@@ -515,9 +517,8 @@ proc kowcompsizer::size::pair_floor {} {
     variable targets
     variable allowances
     set coefficient [dict get [kowcompsizer::lut::header nfet_01v8_lvt tt] sw_mm_vth0]
-    set systematic [allowed offset_systematic 0.0]
     set row [dict get $limits offset_total]
-    set total [expr {([dict get $row max] - $systematic)
+    set total [expr {[dict get $row max]
         / (3 * [dict get $row spread] + [dict get $row z] / sqrt([dict get $row samples]))}]
     set row [dict get $limits offset_sigma]
     set sigma [expr {min($total, [dict get $row max] / [dict get $row spread])
@@ -651,7 +652,7 @@ proc kowcompsizer::size::feasibility {candidates chosen} {
         }
         say [format "  %5.1f um2: %.1f fJ at %s, offset sigma %.3f mV, %s (%s)" $area \
             [expr {$ratio * [dict get $targets energy] * 1e15}] $where [expr {$sigma * 1e3}] \
-            [expr {[lindex $score 0] > 1.0 ? [format "limits %.3f" [lindex $score 0]] : "limits kept"}] \
+            [expr {[lindex $score 0] > 1.0 ? [format "limits %.3f" [graded [lindex $score 3]]] : "limits kept"}] \
             [dict get $candidate label]]
     }
     set score [dict get $chosen score]

@@ -24,29 +24,48 @@ The frozen integration point has `clk` and `en` high and both inputs at the comm
 
 The end of reset sets the starting levels. The tail node and each integration node go on rising slowly through the pair and the latch nfets, and each is taken to stop where its device's gm times the half period equals the node's capacitance, so that the rest of the half period would move it by less than one n kT/q. At tt and 0.8 of the bias this puts the integration nodes at 0.740 V and the tail at 0.273 V, where a scratch transient of one conversion, not kept in the repository, showed 0.750 V and 0.294 V.
 
+## The hold
+
+Once the winning latch node has fallen, one device of each half stack of the cut has that node's resting level as its gate-source voltage, with the mirror holding its source near vss. At tt that passes well under a nanoampere, but where the nfets are fast and the cell is at 85 C it passes about 9 nA (ff_hot) to 14 nA (sf_hot) per stack at 0.27 V, and it pulls the winning latch node, both integration nodes and the tail further down until `clk` falls. The reset then refills them from that lower level. The model steps this discharge in 5 ns steps over the rest of the evaluate half (`hold_decay`), with the cut device's current from the tables, and reports the level as `hold_level_v` beside the charge-shared `end_level_v`.
+
+We found it by probing the nodes of the extracted cell in copies of the sign-off's dynamic runs of a 4/2 um pair candidate (scratch runs here, 2026-12-24, not kept). At ff_hot the nodes had come down to 0.264 V at the end of the hold, where the charge-shared level of the model was 0.271 V, and at sf_hot to 0.252 V against 0.268 V. Without the hold, the model read the bench's energy 7 % to 11 % low at ff_hot and sf_hot on the sized cell of 7c5f2d8 and on that candidate, and up to 5 % high at fs_hot, where the cut passes little. With it, the same comparisons run from 0.941 to 1.052 of the bench on the old sized cell and from 0.961 to 1.082 on the candidate. `tests/model.test` checks one step against 2 I t / C by hand (`model.hold-decay-hand`) and that the level falls at ff_hot and hardly at tt (`model.hold-decay-corners`).
+
 ## Comparisons
 
-Each kind of figure is compared once with a second simulation or a hand calculation. The figures of the sized cell are from the sign-off run, `make check` and `make energy-study` in the CI run of commit f988acf (`.ci/run` on a fresh clone, 2026-12-23), which printed the same figures as the runs here on that tree, and from `signoff sim` runs here on that tree where a row names them. The first cut's are from the CI run of commit 16cffd9.
+Each kind of figure is compared once with a second simulation or a hand calculation. The figures of the sized cell are from the sign-off run and `make check` here on the sources of this commit (2026-12-24), which CI repeats, and from `signoff sim` runs where a row names them. The earlier sized cell (pair 4/3 um, at 7c5f2d8) is compared with the sign-off figures of the CI run of that commit, predicted again with the present model and the wiring of its extraction. The first cut's figures are from the CI run of commit 16cffd9.
 
 | Figure | Compared with | Result |
 |---|---|---|
-| id and gm of every device | `.op` of the device alone at its predicted voltages, 11 corners and 3 bias points (`make check`) | within 6.6 % and 5.9 % on the sized cell (the mirror device at sf_cold), 7.2 % on the first cut |
-| tail current, tail node, pair VGS | `.op` of the whole cell held at the frozen point (`make check`) | within 3.3 %, 2.0 % and 0.6 % on the sized cell |
-| offset sigma | samples of the extracted cell at tt | sized cell: 1.203 mV against 1.126 mV (95 % 1.034 to 1.237 mV) from the check's own 240 samples of seed 1, +6.8 % (`make check` here at commit d68e591), and against 1.129 mV from 300 samples (`signoff sim ... offset --samples 300`, run here on the sources of f988acf, 2026-12-23), +6.6 %. The sign-off's 40 samples gave 0.857 mV (95 % 0.702 to 1.101 mV), which the check lists as information only. First cut: 1.39 mV against about 1.40 mV pooled over 160 samples of three seeds |
+| id and gm of every device | `.op` of the device alone at its predicted voltages, 11 corners and 3 bias points (`make check`) | within 6.5 % and 5.9 % on the sized cell (the mirror device at sf_cold) |
+| tail current, tail node, pair VGS | `.op` of the whole cell held at the frozen point (`make check`) | within 3.9 %, 2.7 % and 0.6 % |
+| offset sigma | the check's own 240 samples of the extracted cell at tt (seed 1) | 1.407 mV predicted against 1.481 mV (95 % 1.360 to 1.627 mV), -5.1 %. The same cell with the diode's `en` switch at L = 0.35 um, which carries no differential mismatch but draws other samples, gave 1.268 mV (95 % 1.164 to 1.393 mV), and the two draws pooled give 1.378 mV, so the model is 2.1 % high. Earlier sized cell: 1.203 mV against 1.126 mV, +6.8 %. First cut: 1.39 mV against about 1.40 mV pooled over 160 samples of three seeds, -0.7 % |
+| systematic offset | `signoff sim ... offset --samples 0` on the extracted cell at every corner | the model predicts none; the cell reads -0.15 mV at tt and the cold corners and -0.25 mV at the hot ones (the bench's last step is 0.05 mV) |
 | integration kick | a scratch schematic probe with the 48 um2 pair at ff_hot, not kept in the repository | 0.46 V against 0.51 V; `tests/model.test`, `model.kick-hand`, checks the arithmetic |
 | pair gm/ID in weak inversion | 1/(n kT/q) with n from the table's subthreshold slope (`tests/model.test`, `model.weak-inversion`) | within 3 % |
-| energy per branch | a 0 V meter on each branch of the schematic (`make energy-study`) | within 20 % but the sized cell's latch pfets at tt (`doc/energy.md`) |
-| energy, total | the sign-off's dynamic bench at 18 points, with extracted wiring | 0.89 to 1.05 of the bench on the sized cell (`doc/energy.md`) |
+| energy per branch | a 0 V meter on each branch of the schematic (`make energy-study`) | within 11 % but the latch pfets at ff_hot (`doc/energy.md`) |
+| energy, total | the sign-off's dynamic bench at 18 points, with extracted wiring | 1.00 to 1.13 of the bench on the sized cell, 0.941 to 1.052 on the earlier sized cell (`doc/energy.md`) |
 | one C V^2 term | 10 fF more on `outp`, on `go` and on the controller's `clk` (`tests/model.test`) | 14.4 fJ at 1.2 V, within 3 % |
-| decision time | the sign-off's dynamic bench, as information | 0.74 to 1.44 of the bench on the sized cell |
-| powered-down current | the sign-off's powerdown bench | 1.89 nA against 1.94 nA at fs_hot and 0.66 nA against 0.71 nA at ff_hot on the sized cell |
-| start-up droop | the idle bench on the schematic of a candidate of the sizes, 99 us with `en` low (scratch runs here, 2026-12-23, not kept) | the model gives 2.6 mV at sf_hot and 1.8 mV at ff_hot on the sized cell; the bench showed the gate 3.0 mV to 3.8 mV below a one-period idle on the candidate, which also has the bias's recovery in it. `tests/model.test`, `model.startup-hand`, checks I t / C |
+| decision time | the sign-off's dynamic bench, as information | 0.69 to 1.38 of the bench on the sized cell, 0.74 to 1.44 on the earlier one |
+| powered-down current | the sign-off's powerdown bench | 3.26 nA against 3.30 nA at fs_hot on the sized cell, 0.66 nA against 0.71 nA at ff_hot on the earlier one |
+| start-up droop | the idle bench on the schematic of a candidate of the earlier sizes, 99 us with `en` low (scratch runs here, 2026-12-23, not kept) | the model gave 2.6 mV at sf_hot and 1.8 mV at ff_hot; the bench showed the gate 3.0 mV to 3.8 mV below a one-period idle, which also has the bias's recovery in it. `tests/model.test`, `model.startup-hand`, checks I t / C |
 | leakage on a latch node | the first cut's `.op` decks of the two off pfets (`doc/first_cut.md`) | 11.9 nA at fs_hot in both |
 | area | the cell as drawn by Magic, for a test record, the sized record and about twenty changed ones (`tests/area.test`) | exact |
 
 The offset sigma, the tail current, tail node and pair VGS, and every device's id and gm are judged by the prediction check at 30 %. The others are tests or written comparisons.
 
-The offset model changed in this issue. Without the kick, the gain was the pair's gm times the integration time over both nodes' capacitance, and the model put the first cut at 1.487 mV and the sized cell at 1.37 mV, well over the pooled and 300-sample figures. The kick is in the gain, and so in the offset, but not in the timing. The same `clk` edge lifts the held mirror gate through the mirror's gate-drain capacitance (`gate_lift_v`, and 33 mV to 48 mV in the sign-off's runs of the sized cell, `doc/sizing.md`), which raises the tail current while the kicked node falls, so the two were left out of the timing together.
+### Allowances of the sizer
+
+The sizer raises each predicted figure by the model's worst error so far against simulation before it compares it with a limit (`doc/sizing.md`). The worst error is the lowest ratio of prediction to simulation in the table above, and the sizer's factor is its inverse.
+
+| Figure | Worst case | Factor or addition |
+|---|---|---|
+| offset sigma | the first cut, 1.39 mV against 1.40 mV | 1.0072 |
+| systematic offset | -0.25 mV without mismatch at the hot corners | 0.25 mV added |
+| decision time | 32.1 ns against 46.7 ns at fs_hot, 1.2 of the bias | 1.455 |
+| energy | 207.5 fJ against 220.5 fJ on the earlier sized cell at sf_hot, 1.2 of the bias | 1.0627 |
+| powered-down current | 0.66 nA against 0.71 nA on the earlier sized cell, and 0.02 nA to 0.07 nA read where the model gives less | 1.076 and 0.07 nA added |
+
+The offset figure of the sized cell is taken as the pooled 480 samples of the two draws of the same differential circuit, not the one run alone. That one run, 1.481 mV, would put the factor at 1.053. With that factor the sizer trades about 3 % more energy for a 0.2 % lower offset bound and returns a cell that drew 205.8 fJ at ff_hot after extraction (`doc/energy.md`), so the choice matters, and it is written here as the one made.
 
 ## Not in the model yet
 

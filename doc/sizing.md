@@ -36,56 +36,70 @@ The start-up figure is the leakage of the held gate through the diode into its o
 
 ## The search
 
-The search is deterministic and runs the latch model (`doc/latch_model.md`) in worker processes, one `kowcompsizer predict` per candidate, each in its own folder under `build/size/`. Results are kept in the order the candidates were made, so the number of jobs does not change the outcome. Candidates are compared on three numbers in turn: the summed excess over every target except energy, the excess of energy over its target, and the energy at tt (mean of the two bias points). While the search runs, each candidate is predicted at tt, ff_hot, fs_hot, sf_hot and sf_cold at 0.8 and 1.2 of the bias. The chosen record is then predicted at all 11 table corners at 0.8, 1.0 and 1.2 of the bias, and every target is printed with its worst ratio.
+The search is deterministic and runs the latch model (`doc/latch_model.md`) in worker processes, one `kowcompsizer predict` per candidate, each in its own folder under `build/size/`. Results are kept in the order the candidates were made, so the number of jobs does not change the outcome. While the search runs, each candidate is predicted at tt, ff_hot, fs_hot, sf_hot and sf_cold at 0.8 and 1.2 of the bias, with the wiring that the spec's `wiring` dict budgets. Candidates are numbered in the order they are made, and the sizer prints them with that number.
 
-1. **Feasibility.** The offset target needs at least 2 (A_VT / sigma)^2 of pair area per side from the pair alone. The smallest grid pair with that area is predicted with the start sizes, the latch cut and the controller's clock at every tail current of the grid. If even the least worst-corner energy of those is over the energy target, energy binds and the sizer says so. If no grid pair has the area, offset binds.
-2. **Grid.** Pair finger width and length (2/3, 2/4, 4/2, 4/3 and 4/4 um, four units of one finger per side) against the tail current (mirror of 19 or 24 fingers, diode length 2 or 4 um). The grid judges only the targets that these set, offset and decision time, and prints gm/ID and the tail current of each point.
-3. **Refinement.** Each pass predicts every single move of the latch, reset and buffer devices, the cut switches, the diode's `en` switch and the bias current from the present point, and takes the best. It stops when no move is better or after five passes.
-4. **Topology.** The refined sizes are predicted with each combination of the tail cut (NOR of the outputs or latch nodes) and the clock gating (in the cell or by the controller). If another option wins, the refinement runs again from it. Switches at the mirror's source are not an option (review finding R1).
+### Ranking
 
-A spec may narrow the search with a `search` dict (passes, pair_grid, current_grid). Only the sizer's tests use it.
+Candidates are compared in three steps, and no figure is ranked ahead of another inside a step.
+
+1. **Limits.** For every row of the limits file that the model predicts, the figure is raised by its allowance and divided by the limit at its worst corner and bias point. The key is the largest of these ratios, counted as 1 where it is 1 or less. Every candidate that keeps all limits therefore ties at 1 and goes on to step 2. When none does, the one closest to keeping them all wins, and the sizer names the rows that bind.
+2. **Targets.** The largest ratio of a figure to its design target, over all figures together, energy included, counted as 1 where it is 1 or less.
+3. **Energy at tt**, the mean of the two bias points.
+
+The allowance of a figure is the model's worst error against simulation for that kind of figure so far, as listed in `doc/latch_model.md` (Comparisons). A prediction p stands for a simulated value of up to p times the factor plus the addition below.
+
+| Row | Factor | Addition | From |
+|---|---|---|---|
+| offset sigma | 1.0072 | | the first cut, 1.39 mV predicted against 1.40 mV pooled over 160 samples |
+| systematic offset | | 0.05 mV | the model predicts none, and the extracted cell read -0.047 mV to -0.050 mV without mismatch |
+| decision time | 1.455 | | this sized cell at fs_hot, 1.2 of the bias, 32.1 ns against 46.7 ns |
+| energy | 1.0627 | | the same cell at sf_hot, 1.2 of the bias, 207.5 fJ against 220.5 fJ |
+| powered-down current | 1.076 | 0.07 nA | 0.66 nA against 0.71 nA at ff_hot, and up to 0.07 nA at tt and the cold corners where the model reads less |
+| area | 1 | | the area model repeats the layout script exactly |
+
+The offset rows also carry the spread of the sign-off's estimate from its 40 samples, because a fixed draw is judged on every landing. The sigma of 40 samples stays under 1.3592 times the true sigma with 99.9 % probability (chi-square with 39 degrees of freedom), and their mean within 3.0902 sigma / sqrt(40). So the predicted sigma with its allowance, sigma', must stay under 2.0 mV / 1.3592 = 1.471 mV, and the systematic offset + 3 x 1.3592 sigma' + 3.0902 sigma' / sqrt(40) inside 6.0 mV. The second binds first: it leaves room for a predicted sigma of 1.294 mV, which the pair alone reaches only with 35.6 um2 per side, against the 30.4 um2 that the 1.4 mV offset target needs. Both factors are computed from the `samples` of the limits file. The model has no noise row yet, so noise is not ranked.
+
+### Stages
+
+1. **Grid at the start sizes.** Pair finger width and length (2/3, 2/4, 4/2, 4/3 and 4/4 um, four units of one finger per side) against the tail current (mirror of 19 or 24 fingers, diode length 2 or 4 um), with the first cut's other sizes. It prints gm/ID and the tail current of each point.
+2. **Refinement.** Each pass predicts every single move of the latch, reset and buffer devices, the cut switches, the diode's `en` switch and the bias current from the present candidate and takes the best. It stops when no move ranks ahead, after five passes, or when the budget is spent.
+3. **Grid at the refined sizes.** The pair and the tail current again, with the refined sizes. If a point ranks ahead, the refinement runs again from it.
+4. **Feasibility.** The energy-offset curve from the candidates of stage 3 onward: for each pair area, the least worst-corner energy and the offset sigma that comes with it. It then says whether the best of them keeps every limit with its allowance, and which limits and targets bind and by how much.
+5. **Topology.** The refined sizes with each other combination of the tail cut (NOR of the outputs or latch nodes) and the clock gating (in the cell or by the controller). If another option wins, the refinement runs again from it. The layout script draws only the latch cut with the controller's clock, so the others are printed for their energy and never chosen. Switches at the mirror's source are not an option (review finding R1).
+6. **Final.** The three leading candidates, each record once, are predicted at all 11 table corners at 0.8, 1.0 and 1.2 of the bias, in rank order, until one keeps every limit there. The best of those predicted is the record.
+
+The search is bounded by a count of 240 candidates, the final predictions aside, and the sizer prints the count it used. A candidate that the model cannot predict (a root that does not exist at some corner, for example a latch nfet too weak to carry the integration current at the start of regeneration) is printed with the reason and left out.
+
+A spec may narrow the search with a `search` dict (passes, budget, finalists, pair_grid, current_grid). Only the sizer's tests use it.
 
 ## The sized record
 
-`make size` in the CI run of commit f988acf (`.ci/run` on a fresh clone, 2026-12-23) wrote the record below, the same as the committed one and as the run here on that tree. Here on 8 cores, on the sources of that commit, it took 2 min 18 s of wall time and 13.9 min of CPU (12.9 min user and 1.0 min system) with 8 jobs (`doc/ci_budget.md`).
+`make size` here on the sources of this commit (2026-12-24) wrote the record below, the same as the committed one. The CI run that timed it on two cores is in `doc/ci_budget.md`.
 
 | Group | Devices | W (um) | L (um) | nf |
 |---|---|---|---|---|
-| pair | 4 per side | 4 | 3 | 1 |
+| pair | 4 per side | 2 | 4 | 1 |
 | switch_clk | 1 | 0.42 | 0.35 | 1 |
 | switch_cut | 4, two half stacks | 0.42 | 0.35 | 1 |
 | mirror_tail | 1 | 4 | 2 | 24 |
 | switch_tail_en | 1 | 2 | 0.35 | 1 |
 | mirror_diode | 1 | 1 | 4 | 1 |
-| switch_diode_en | 1 | 0.42 | 0.35 | 1 |
-| latch_n | 2 | 0.42 | 1 | 1 |
+| switch_diode_en | 1 | 0.42 | 1 | 1 |
+| latch_n | 2 | 1 | 1 | 1 |
 | latch_p, reset | 2 each | 0.42 | 1 | 1 |
 | buffer_n | 2 | 0.42 | 0.5 | 1 |
-| buffer_p | 2 | 0.42 | 3 | 1 |
+| buffer_p | 2 | 0.42 | 2 | 1 |
 
-The bias is 6 nA. The feasibility stage said that energy binds: the offset target needs at least 30.4 um2 of pair per side, and with the 32 um2 pair and the start sizes the model gives 270 fJ at fs_hot against the 160 fJ target. The grid put the 48 um2 pair first, because the 32 um2 pairs miss the offset target by 1 % to 16 % (printed per point). The refinement then took buffer pfets of L = 2 um and then 3 um, a bias of 6 nA (for the start-up and decision-time targets), latch nfets of 0.42/1 um and buffer nfets of 0.42/0.5 um. Of the four topologies, the latch-node cut with the controller's clock gave the least energy by 28 fJ to 63 fJ at fs_hot. The final prediction misses only the energy target (1.28 of it at fs_hot), and the start-up droop is 0.99 of its target at sf_hot.
+The bias is 6 nA. The grid at the start sizes put the 32 um2 pair of 2/4 um with the 24-finger mirror first. The refinement took buffer pfets of L = 3 um, a bias of 6 nA, buffer nfets of 0.42/0.5 um, buffer pfets back to L = 2 um and a diode `en` switch of L = 1 um. In the grid at the refined sizes no other pair or tail current ranked ahead, and the feasibility stage printed the energy-offset curve below.
 
-## After extraction
+| Pair per side | Least worst-corner energy (model) | Offset sigma at tt (model) | Limits key |
+|---|---|---|---|
+| 24 um2 | 196.0 fJ at fs_hot | 1.616 mV | 1.247 |
+| 32 um2 | 203.1 fJ at ff_hot | 1.407 mV | 1.087 |
+| 48 um2 | 222.6 fJ at ff_hot | 1.161 mV | 1.183 |
+| 64 um2 | 243.7 fJ at ff_hot | 1.016 mV | 1.295 |
 
-The sign-off in the CI run of commit f988acf passed lock, lef, rebuilt, lvs, pex, drc and its four faults, and ended SIGNOFF OPEN with the spec rows of `signoff/pending` open. The cell is 35.96 um by 29.915 um (1075.7 um2), wider than the pair because the 24-finger mirror row sets the ring.
-
-| Row | Limit | Sized cell |
-|---|---|---|
-| offset sigma, 40 samples at tt | 2.0 mV | 0.857 mV |
-| total offset, mean and 3 sigma | 6.0 mV | -3.45 mV |
-| decision time at 1 mV | 300 ns | 47.2 ns to 97.8 ns (sf_cold, 0.8 of the bias) |
-| decision time after a 99 us idle (sf_hot, ff_hot) | 300 ns | 55.0 ns to 81.7 ns |
-| energy per decision | 200 fJ | 137.8 fJ to 221.2 fJ, over at 5 of 18 points (`doc/energy.md`) |
-| powered-down current | 20 nA | 0.017 nA to 1.94 nA (fs_hot) |
-| area | 1500 um2 | 1075.7 um2 |
-
-The 40 samples of the sign-off's fixed seeds gave 0.857 mV. `signoff sim signoff/comparator_800k.toml offset --samples 300`, run here on the same extracted cell (sources of f988acf, 2026-12-23), gave 1.129 mV, with mean plus and minus three sigma from -3.49 mV to 3.28 mV, so the 40 seeds drew low. The model predicts 1.20 mV (`doc/latch_model.md`).
-
-Without mismatch (`signoff sim ... offset --samples 0`, the same run here) the extracted cell reads -0.047 mV to -0.050 mV at every corner. The bench's last step is 0.05 mV, so the offset is within 0.1 mV at every corner (review finding R4). The wiring of the switched nets from the sign-off's extracted netlist (`kowcompsizer::model::read_wiring`) is below. The latch and integration nodes each differ by about 0.02 fF between the two sides, under the 0.1 fF of findings R4 and S7.
-
-| Net | lp | ln | dip | din | tail | clk | outp, outn | tail_b | ibias |
-|---|---|---|---|---|---|---|---|---|---|
-| Wiring (fF) | 6.073 | 6.055 | 6.624 | 6.645 | 5.471 | 3.349 | 0.594 | 13.725 | 24.646 |
+No candidate keeps every limit with its allowance. The closest is the record above, where the total offset row binds at 1.087 (the 40-sample total with a predicted sigma of 1.407 mV raised by its spread) and energy at 1.079 (203.1 fJ at ff_hot raised by the 6.3 % allowance). A smaller pair trades the energy ratio for a worse offset ratio, and a larger one the other way round. With the wiring of the previous budget the sizer returned the same record, so the wiring budget of the spec, now taken from this layout's extraction, has converged.
 
 ## The held mirror gate
 
