@@ -303,6 +303,105 @@ test lut.nan {a NaN fails at the points beside it, naming file and point} -body 
         [expr {[catch {kowcompsizer::lut::at nfet_01v8_lvt tt [lut_test::point vgs 0.1]}] == 0}]
 } -result {ok 1}
 
+# Kept brackets and rows
+
+proc lut_test::same {path point} {
+    kowcompsizer::lut::load $path
+    set fast [catch {kowcompsizer::lut::stored_at $path $point} fast_result]
+    set direct [catch {kowcompsizer::lut::stored_at_direct $path $point} direct_result]
+    expr {$fast == $direct && $fast_result eq $direct_result}
+}
+
+test lut.kept-equals-direct {the lookup with kept brackets and rows gives the bits of the direct one, on and off the grid} -body {
+    set path [lut_test::table kept]
+    kowcompsizer::lut::load $path
+    expr {srand(11)}
+    set result {}
+    foreach repeat {1 2} {
+        foreach l {0.5 1 2 0.75 1.9} {
+            foreach w {1 2 1.3} {
+                foreach vgs {0 0.4 0.13 0.6} {
+                    set point [list l $l w $w vgs $vgs vds [expr {0.6 * rand()}] vsb [expr {0.5 * rand()}]]
+                    lappend result [lut_test::same $path $point]
+                    lappend result [lut_test::same $path [dict replace $point vds 0.3 vsb 0.5]]
+                }
+            }
+        }
+    }
+    lsort -unique $result
+} -result 1
+
+test lut.kept-unequal {points apart by one step of the last digit never share a kept entry, in either order} -body {
+    set path [lut_test::table kept]
+    kowcompsizer::lut::load $path
+    set low {l 1 w 1 vgs 0.25 vds 0.3 vsb 0.1}
+    set high [dict replace $low vgs [expr {0.25 + 2.8e-17}] vsb [expr {0.1 + 1.4e-17}]]
+    set result {}
+    foreach order [list [list $low $high] [list $high $low]] {
+        kowcompsizer::lut::forget_spans
+        foreach point $order {
+            lappend result [lut_test::same $path $point]
+        }
+    }
+    lappend result [expr {[kowcompsizer::lut::stored_at $path $low] ne [kowcompsizer::lut::stored_at $path $high]}]
+} -result {1 1 1 1 1}
+
+test lut.kept-failures {outside the grid and garbled values fail as in the direct lookup, also once nearby points are kept} -body {
+    set path [lut_test::table kept]
+    kowcompsizer::lut::load $path
+    kowcompsizer::lut::stored_at $path {l 2 w 2 vgs 0.6 vds 0.6 vsb 0.5}
+    kowcompsizer::lut::stored_at $path {l 0.5 w 1 vgs 0 vds 0 vsb 0}
+    set result {}
+    foreach point {
+        {l 2 w 2 vgs 0.6000001 vds 0.6 vsb 0.5}
+        {l 0.5 w 1 vgs 0 vds -0.0000001 vsb 0}
+        {l 2.1 w 2 vgs 0.6 vds 0.6 vsb 0.5}
+        {l 2 w 2 vgs 0.6 vds 0.6V vsb 0.5}
+        {l 2 w 2 vgs NaN vds 0.6 vsb 0.5}
+        {l 2 w 2 vgs 0.6 vds 0.6}
+    } {
+        lappend result [catch {kowcompsizer::lut::stored_at $path $point}] [lut_test::same $path $point]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test lut.kept-nan {a NaN fails at every lookup beside it, also after a good one nearby} -body {
+    set path [lut_test::table kept_nan lut_test::nan_at_one_point]
+    kowcompsizer::lut::load $path
+    set good [lut_test::point vgs 0.1]
+    set bad [lut_test::point vgs 0.3]
+    list [catch {kowcompsizer::lut::stored_at $path $good}] \
+        [lut_test::fails {kowcompsizer::lut::stored_at $path $bad} \
+            "$path: gm is NaN at a grid point next to l 1, w 1, vgs 0.3, vds 0.3, vsb 0"] \
+        [lut_test::fails {kowcompsizer::lut::stored_at $path $bad} \
+            "$path: gm is NaN at a grid point next to l 1, w 1, vgs 0.3, vds 0.3, vsb 0"] \
+        [lut_test::same $path $bad]
+} -result {0 ok ok 1}
+
+test lut.kept-dropped {kept entries past the limit are dropped and the lookups still agree} -body {
+    set path [lut_test::table kept]
+    set saved $kowcompsizer::lut::keep
+    set kowcompsizer::lut::keep 5
+    try {
+        set result {}
+        foreach vgs {0.05 0.15 0.25 0.35 0.45} {
+            lappend result [lut_test::same $path [lut_test::point vgs $vgs vds 0.45]]
+        }
+        lappend result [expr {$kowcompsizer::lut::kept <= 5}]
+    } finally {
+        set kowcompsizer::lut::keep $saved
+    }
+    lsort -unique $result
+} -result 1
+
+test lut.kept-missing-table {a forgotten table that has gone missing fails, naming the file} -body {
+    set path [lut_test::table kept]
+    kowcompsizer::lut::at nfet_01v8_lvt tt [lut_test::point]
+    file delete $path
+    kowcompsizer::lut::forget
+    lut_test::fails {kowcompsizer::lut::at nfet_01v8_lvt tt [lut_test::point]} "$path: no such table"
+} -result ok
+
 # Staleness
 
 test lut.current {a table is current only with the same header and a whole body} -body {

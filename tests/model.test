@@ -309,3 +309,51 @@ test model.unknown-topology {a record with an unknown topology option fails, nam
     model_test::fails {kowcompsizer::model::predict -record $path -corners tt -scales 1.0 -area 0} \
         "*topology.tail_cut is \"nokit\", not one of nor, latch*"
 } -result failed
+
+# Device results kept by entry, corner and terminal voltages
+
+proc model_test::fresh {name nodes} {
+    array unset kowcompsizer::model::results
+    kowcompsizer::model::device $name $nodes
+}
+
+test model.kept-device {a kept device result equals a fresh one, and unequal voltages never share one, in either order} -body {
+    set record [kowcompsizer::record::load [file join $model_test::cases latch_controller.json]]
+    set kowcompsizer::model::corner tt
+    kowcompsizer::model::load_cell $record
+    set low [dict create vdd 1.2 vss 0.0 inp 0.6 inn 0.6 dip 0.9 din 0.9 tail 0.123]
+    set high [dict replace $low tail [expr {0.123 + 2.8e-17}]]
+    set expected [list [model_test::fresh xpair_p1 $low] [model_test::fresh xpair_p1 $high]]
+    set result [list [expr {[lindex $expected 0] ne [lindex $expected 1]}]]
+    foreach order {{0 1} {1 0}} {
+        array unset kowcompsizer::model::results
+        foreach index $order {
+            set nodes [lindex [list $low $high] $index]
+            lappend result [expr {[kowcompsizer::model::device xpair_p1 $nodes] eq [lindex $expected $index]}]
+        }
+    }
+    lappend result [expr {[kowcompsizer::model::device xpair_p2 $low] eq [lindex $expected 0]}]
+    lappend result [expr {[kowcompsizer::model::device xpair_n1 $low] eq [model_test::fresh xpair_n1 $low]}]
+} -result {1 1 1 1 1 1 1}
+
+test model.kept-device-failure {a device outside the tables fails under its own name, also after another one was kept} -body {
+    set record [kowcompsizer::record::load [file join $model_test::cases latch_controller.json]]
+    set kowcompsizer::model::corner tt
+    kowcompsizer::model::load_cell $record
+    set nodes [dict create vdd 1.2 vss 0.0 inp 0.6 inn 0.6 dip 0.9 din 0.9 tail 0.1]
+    kowcompsizer::model::device xpair_p1 $nodes
+    set outside [dict replace $nodes dip 1.1 tail 1.05]
+    list [model_test::fails {kowcompsizer::model::device xpair_p1 $outside} "xpair_p1 (pair) at tt: *vsb 1.05 is outside*"] \
+        [model_test::fails {kowcompsizer::model::device xpair_p2 $outside} "xpair_p2 (pair) at tt: *vsb 1.05 is outside*"] \
+        [model_test::fails {kowcompsizer::model::device xpair_p1 [dict remove $nodes tail]} "*key \"tail\" not known*"]
+} -result {failed failed failed}
+
+test model.kept-cleared {a new cell drops the kept results} -body {
+    set record [kowcompsizer::record::load [file join $model_test::cases latch_controller.json]]
+    set kowcompsizer::model::corner tt
+    kowcompsizer::model::load_cell $record
+    kowcompsizer::model::device xpair_p1 [dict create vdd 1.2 vss 0.0 inp 0.6 inn 0.6 dip 0.9 din 0.9 tail 0.1]
+    set before [array size kowcompsizer::model::results]
+    kowcompsizer::model::load_cell $record
+    list [expr {$before > 0}] [array size kowcompsizer::model::results]
+} -result {1 0}

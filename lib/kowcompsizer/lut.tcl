@@ -62,6 +62,18 @@ namespace eval kowcompsizer::lut {
     # Loaded tables by path: header dict, body bytes and index strides
     variable loaded
 
+    # Per loaded table, the axes and strides that stored_at walks. What it
+    # has found is kept for the next lookups: the brackets by path, axis and
+    # value, and the body rows that were read and found finite, by path and
+    # byte offset. Past keep entries all are dropped, which bounds a sizing
+    # worker's memory.
+    variable walks
+    variable spans
+    variable rows
+    variable summers
+    variable kept 0
+    variable keep 100000
+
     # Closer than this to a grid value counts as on it (V and um). It only
     # absorbs rounding, because a switch that is fully on carries leakage
     # with picovolts across it.
@@ -640,12 +652,30 @@ proc kowcompsizer::lut::load {path} {
     }
     dict set layout columns $columns
     set loaded($path) [list $header $layout $body]
+    prepare $path
     return $path
 }
 
 proc kowcompsizer::lut::forget {} {
     variable loaded
+    variable walks
     array unset loaded
+    array unset walks
+    forget_spans
+}
+
+# What stored_at needs of a table, in the order it uses it
+proc kowcompsizer::lut::prepare {path} {
+    variable loaded
+    variable walks
+    lassign $loaded($path) header layout
+    set grid [dict get $header grid]
+    set axes {}
+    foreach key {l w vgs vds vsb} {
+        lappend axes $key [dict get $grid $key]
+    }
+    set walks($path) [list $axes [dict get $layout group] [llength [dict get $grid w]] \
+        [dict get $layout vsb] [dict get $layout vds] [dict get $layout vgs] [dict get $header stored]]
 }
 
 # Lookup
@@ -702,8 +732,144 @@ proc kowcompsizer::lut::describe {point} {
     join $words ", "
 }
 
-# Every stored quantity of one finger, multilinear in l, w, vgs, vds and vsb
+# Every stored quantity of one finger, multilinear in l, w, vgs, vds and vsb.
+# The products and sums are taken in the same order as in stored_at_direct,
+# so that both give the same bits.
 proc kowcompsizer::lut::stored_at {path point} {
+    variable loaded
+    variable walks
+    variable spans
+    variable rows
+    variable kept
+    variable keep
+    if {![info exists walks($path)]} {
+        prepare $path
+    }
+    lassign $walks($path) axes group width_count vsb_stride vds_stride vgs_stride stored
+
+    # Brackets by axis and value, as bracket finds them
+    set found {}
+    foreach key {l w vgs vds vsb} {
+        if {![dict exists $point $key]} {
+            fail "$path: no $key given at [describe $point]"
+        }
+        set known [list $path $key [dict get $point $key]]
+        if {![info exists spans($known)]} {
+            if {$kept >= $keep} {
+                forget_spans
+            }
+            set spans($known) [bracket $path $key [dict get $axes $key] [dict get $point $key] \
+                [describe $point]]
+            incr kept
+        }
+        lappend found $spans($known)
+    }
+    lassign $found span_l span_w span_vgs span_vds span_vsb
+
+    # A device on the l and w grid has one column of weight 1.0, and a
+    # product times 1.0 is the product, so its two loops are left out.
+    if {[llength $span_l] == 2 && [llength $span_w] == 2
+            && [lindex $span_l 1] == 1.0 && [lindex $span_w 1] == 1.0} {
+        set column [expr {([lindex $span_l 0] * $width_count + [lindex $span_w 0]) * $group + 1}]
+        set columns [list $column 1.0]
+    } else {
+        set columns {}
+        foreach {length length_weight} $span_l {
+            foreach {width width_weight} $span_w {
+                lappend columns [expr {($length * $width_count + $width) * $group + 1}] \
+                    [list $length_weight $width_weight]
+            }
+        }
+    }
+
+    # Rows and their weights in the order of stored_at_direct
+    set weights {}
+    set values {}
+    foreach {bulk bulk_weight} $span_vsb {
+        foreach {drain drain_weight} $span_vds {
+            set outer [expr {$bulk_weight * $drain_weight}]
+            foreach {gate gate_weight} $span_vgs {
+                set middle [expr {$outer * $gate_weight}]
+                set base [expr {$bulk * $vsb_stride + $drain * $vds_stride + $gate * $vgs_stride}]
+                foreach {column pair} $columns {
+                    if {$pair == 1.0} {
+                        lappend weights $middle
+                    } else {
+                        lassign $pair length_weight width_weight
+                        lappend weights [expr {$middle * $length_weight * $width_weight}]
+                    }
+                    set offset [expr {8 * ($base + $column)}]
+                    if {![info exists rows($path,$offset)]} {
+                        if {$kept >= $keep} {
+                            forget_spans
+                        }
+                        set rows($path,$offset) [row $path $offset $group $stored $point]
+                        incr kept
+                    }
+                    lappend values $rows($path,$offset)
+                }
+            }
+        }
+    }
+    apply [summer [llength $weights]] $stored $weights $values
+}
+
+# One row of a table body, every value finite. max and min raise an error on
+# a NaN, so both a NaN and a huge value are left to the value by value
+# search, which names the quantity as stored_at_direct does.
+proc kowcompsizer::lut::row {path offset group stored point} {
+    variable loaded
+    binary scan [lindex $loaded($path) 2] @${offset}q$group values
+    if {[llength $values] != $group} {
+        fail "$path: body ends before the point at [describe $point]"
+    }
+    if {[catch {expr {[tcl::mathfunc::max {*}$values] < 1e30
+            && [tcl::mathfunc::min {*}$values] > -1e30}} finite] || !$finite} {
+        foreach value $values quantity $stored {
+            if {!($value > -1e30 && $value < 1e30)} {
+                fail "$path: $quantity is $value at a grid point next to [describe $point]"
+            }
+        }
+    }
+    return $values
+}
+
+# A lambda that takes the quantities, weights and rows of a lookup and
+# returns each quantity with its sum. A sum is written out as
+# 0.0 + w0 * v0 + w1 * v1 ..., which expr adds from the left, as the loop of
+# stored_at_direct does.
+proc kowcompsizer::lut::summer {count} {
+    variable summers
+    if {![info exists summers($count)]} {
+        set weights {}
+        set rows {}
+        set loops ""
+        set terms ""
+        for {set index 0} {$index < $count} {incr index} {
+            lappend weights w$index
+            lappend rows r$index
+            append loops " v$index \$r$index"
+            append terms " + \$w$index * \$v$index"
+        }
+        set body "lassign \$weights $weights\nlassign \$rows $rows\n"
+        append body "concat {*}\[lmap quantity \$stored$loops {list \$quantity \[expr {0.0$terms}\]}\]"
+        set summers($count) [list {stored weights rows} $body]
+    }
+    return $summers($count)
+}
+
+proc kowcompsizer::lut::forget_spans {} {
+    variable spans
+    variable rows
+    variable kept
+    array unset spans
+    array unset rows
+    set kept 0
+}
+
+# The lookup as first written, one dict and list step at a time. The tests
+# hold stored_at to it.
+proc kowcompsizer::lut::stored_at_direct {path point} {
     variable loaded
     lassign $loaded($path) header layout body
     set grid [dict get $header grid]

@@ -42,11 +42,12 @@ namespace eval kowcompsizer::model {
     variable tolerance_decades 1e-6
 
     # State of one evaluation: the cell's devices, its topology, the corner
-    # and its lookups
+    # and its lookups, by table point and by device and terminal voltages
     variable cell
     variable topology
     variable corner
     variable memo
+    variable results
 
     # The two half stacks of the latch cut are solved as one, which is exact
     # at the symmetric frozen point, so their middle nets are one net here
@@ -85,6 +86,8 @@ proc kowcompsizer::model::load_cell {record} {
     variable cell
     variable topology
     variable alias
+    variable results
+    array unset results
     set cell [dict create]
     set topology [kowcompsizer::topology::of $record]
     set devices [dict get $record devices]
@@ -147,10 +150,19 @@ proc kowcompsizer::model::device {name nodes} {
     variable cell
     variable corner
     variable memo
+    variable results
 
     set device [dict get $cell $name]
     foreach terminal {d g s b} {
         set volts($terminal) [dict get $nodes [dict get $device $terminal]]
+    }
+
+    # The result depends on nothing but the device's entry, the corner and
+    # the four voltages. Instances with equal entries (the pair's units)
+    # share it.
+    set known [list $corner $device $volts(d) $volts(g) $volts(s) $volts(b)]
+    if {[info exists results($known)]} {
+        return $results($known)
     }
     set type [dict get $device type]
 
@@ -206,7 +218,7 @@ proc kowcompsizer::model::device {name nodes} {
     if {$sign < 0} {
         lassign [list $cgs $cgd] cgd cgs
     }
-    dict create \
+    set results($known) [dict create \
         flow $current \
         id [expr {abs($current)}] \
         gm [expr {$fingers * [dict get $raw gm]}] \
@@ -215,7 +227,7 @@ proc kowcompsizer::model::device {name nodes} {
         cgg [expr {$fingers * [dict get $raw cgg]}] \
         cgs $cgs cgd $cgd \
         cdd [expr {$fingers * [dict get $raw cdd] + $drain_junction}] \
-        css [expr {$cgs + $source_junction}]
+        css [expr {$cgs + $source_junction}]]
 }
 
 # Current into a net through the devices of a list
@@ -1118,6 +1130,7 @@ proc kowcompsizer::model::predict {args} {
     variable scales
     variable corner
     variable memo
+    variable results
 
     set options [dict merge [dict create \
         -record design/comparator_800k/sizing.json \
@@ -1143,6 +1156,7 @@ proc kowcompsizer::model::predict {args} {
         }
         set corner $name
         array unset memo
+        array unset results
         set vdd [corner_supply $name $limits $nominal]
         set entry [dict merge [dict get $kowcompsizer::lut::corners $name] [dict create vdd $vdd]]
         set points [dict create]
@@ -1159,6 +1173,7 @@ proc kowcompsizer::model::predict {args} {
         }
     }
     array unset memo
+    array unset results
     return $result
 }
 
