@@ -42,14 +42,16 @@ xdut vdd 0 clk en ibias inp inn outp outn comparator_800k
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-* KLU in place of the default Sparse solver, and a 5 ns step limit in place of
-* 2 ns, make a run on the extracted cell about four times cheaper (CI budget,
-* section Solver settings). KLU alone needed more Newton iterations and stopped
-* on "timestep too small" with a noise source, so rshunt goes with it. rshunt
-* puts 1e13 ohm from every node to ground, so it is set in the transient decks
-* and not in the configuration, to keep it out of the powerdown current.
+* KLU in place of the default Sparse solver makes a run on the extracted cell
+* about twice as cheap (CI budget, section Solver settings). KLU alone needed
+* more Newton iterations and stopped on "timestep too small" with a noise
+* source, so rshunt goes with it. rshunt puts 1e13 ohm from every node to
+* ground, so it is set in the transient decks and not in the configuration,
+* to keep it out of the powerdown current. The step limit stays at 2 ns: with
+* 5 ns the schematic of the sized cell took the last 1 mV decision at ff_hot
+* and 1.2 of the bias the wrong way, with either solver.
 .options klu rshunt=1e13
-.tran 5n {18*tclk+20n}
+.tran 2n {18*tclk+20n}
 .control
 run
 set wr_singlescale

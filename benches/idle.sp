@@ -8,7 +8,7 @@
 .param tconv={9*tclk+tidle}
 
 * Steps are left to the truncation error from tcoarse to tfine, where the cell
-* sits powered down, and limited to 5 ns elsewhere (see the control block).
+* sits powered down, and limited to 2 ns elsewhere (see the control block).
 .csparam tcoarse={10*tclk}
 .csparam tfine={tconv-tclk}
 
@@ -58,10 +58,10 @@ cn outn 0 {cload}
 
 * Solver and step limit as in the dynamic bench
 .options klu rshunt=1e13
-.tran 5n {tconv+8*tclk+20n}
+.tran 2n {tconv+8*tclk+20n}
 
 .control
-* The step limit of 5 ns comes from the .tran step. nostepsizelimit lifts it
+* The step limit of 2 ns comes from the .tran step. nostepsizelimit lifts it
 * and is read again when a stopped run resumes, so it is set for the idle only.
 * The first pause may print "Too many iterations without convergence", which
 * is left over from the operating point's gmin stepping and not a transient

@@ -73,11 +73,12 @@ test area.test-record "the test record of the latch cut comes out at the drawn s
 
 test area.sized "the sizer's record, with a 24-finger mirror that moves the ring out, comes out at its drawn size" -body {
     set record [kowcompsizer::record::load design/comparator_800k/sizing.json]
-    if {[dict get $record devices mirror_tail nf] != 24 || [dict get $record devices pair w] != 4} {
+    if {[dict get $record devices mirror_tail nf] != 24 || [dict get $record devices pair w] != 2
+            || [dict get $record devices pair l] != 4} {
         return "the committed record changed, draw it again"
     }
     area_test::size $record
-} -result {35.960 x 29.915}
+} -result {35.960 x 26.140}
 
 test area.drawn "changed records come out at their drawn sizes" -body {
     set wrong {}

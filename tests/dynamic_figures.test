@@ -134,9 +134,10 @@ namespace eval dynamic_figures_test {
         list [figures $path] [lsort -unique [lmap row [decision_rows $path] {lindex $row 2}]]
     } -match glob -result {{170 *} outp}
 
-    # The dynamic bench steps up to 5 ns, and a 30 ns output edge crosses half
-    # supply inside a step. The slowest crossing here lies 2.7 ns past a time
-    # point, so a crossing moved to either neighbour reads 99 ns or 104 ns.
+    # Time points of a run can lie a few ns apart, and a 30 ns output edge
+    # crosses half supply inside a step. The slowest crossing here lies 2.7 ns
+    # past a time point, so a crossing moved to either neighbour reads 99 ns
+    # or 104 ns.
     test dynamic_figures.tdec.inside_step {crossing between two points of a 5 ns grid} -body {
         set decisions [lmap tdec [ns 100 101.7 98 97 96 95 94 93] {list tdec $tdec ramp 30e-9}]
         near [tdec [list step 5e-9 decisions $decisions]] 101.7

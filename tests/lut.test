@@ -529,14 +529,15 @@ test lut.mismatch-coefficients {sw_mm_vth0 of both lvt devices is read from the 
 } -result {0.005456 0.01089 ok ok}
 
 test lut.deck {the sweep deck wires the pfet for magnitudes and ends VGS on 1.26 V} -body {
-    set library [kowcompsizer::lut::kit_library sky130A]
-    set header [kowcompsizer::lut::expected_header pfet_01v8_lvt ff_hot $library {} 0.01 ngspice-45]
+    set header [kowcompsizer::lut::expected_header pfet_01v8_lvt ff_hot \
+        [kowcompsizer::lut::kit_relative sky130A] {} 0.01 ngspice-45]
     set deck [kowcompsizer::lut::deck $header]
-    list [regexp -line {^vgs 0 g dc 0$} $deck] [regexp -line {^vsb b 0 dc 0$} $deck] \
+    list [string match "*\n.lib \"[kowcompsizer::lut::kit_library sky130A]\" ff\n*" $deck] \
+        [regexp -line {^vgs 0 g dc 0$} $deck] [regexp -line {^vsb b 0 dc 0$} $deck] \
         [regexp -line {^\.temp 85$} $deck] [regexp -line {^\s+dc vgs -0.3 1.26 0.02$} $deck] \
         [regexp -line {^\s+foreach drain 0 0.005 0.01 0.02 0.05 0.1 .* 1.2 1.26$} $deck] \
         [llength [regexp -all -inline -line {^x\d+_\d+ } $deck]] [lindex [dict get $header grid vgs] end]
-} -result {1 1 1 1 1 32 1.26}
+} -result {1 1 1 1 1 1 32 1.26}
 
 # The tables of make lut
 
@@ -564,10 +565,10 @@ test lut.kit-relative {the headers name the library relative to PDK_ROOT, and it
     lut_test::use_built
     set header [kowcompsizer::lut::header nfet_01v8_lvt tt]
     set kept [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
-    set root [file normalize [kowcompsizer::lut::pdk_root]]
+    set kit_root [file normalize [kowcompsizer::lut::pdk_root]]
     set link [file join $lut_test::work pdk]
     file delete $link
-    file link -symbolic $link $root
+    file link -symbolic $link $kit_root
     try {
         set ::env(PDK_ROOT) $link/
         set other [kowcompsizer::lut::header_library $header]
@@ -579,7 +580,7 @@ test lut.kit-relative {the headers name the library relative to PDK_ROOT, and it
         }
     }
     list [dict get $header kit] [expr {[kowcompsizer::lut::header_library $header] eq [kowcompsizer::lut::kit_library sky130A]}] \
-        [file isfile $other] [string first $root $other] \
+        [file isfile $other] [string first $kit_root $other] \
         [expr {[kowcompsizer::lut::current [kowcompsizer::lut::table_path nfet_01v8_lvt tt] $header]}]
 } -result {sky130A/libs.tech/combined/sky130.lib.spice 1 1 -1 1}
 

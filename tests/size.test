@@ -380,11 +380,11 @@ test size.feasibility-binds {the feasibility stage prints the curve and names th
 
 test size.twice {the same spec sized twice gives the same record, whatever the number of jobs and the spelling of PDK_ROOT} -body {
     set spec [size_test::spec_with short]
-    set root [file normalize [kowcompsizer::lut::pdk_root]]
+    set kit_root [file normalize [kowcompsizer::lut::pdk_root]]
     set link [file join $size_test::work pdk]
     file delete $link
-    file link -symbolic $link $root
-    lassign [size_test::run $spec [file join $size_test::work first] 4 $root] first_status first_output
+    file link -symbolic $link $kit_root
+    lassign [size_test::run $spec [file join $size_test::work first] 4 $kit_root] first_status first_output
     lassign [size_test::run $spec [file join $size_test::work second] 2 [file normalize $link]/] \
         second_status second_output
     if {$first_status || $second_status} {
@@ -392,6 +392,6 @@ test size.twice {the same spec sized twice gives the same record, whatever the n
     }
     set first [size_test::read_text [file join $size_test::work first sizing.json]]
     set second [size_test::read_text [file join $size_test::work second sizing.json]]
-    list [expr {$first eq $second}] [string first $root $first] [kowcompsizer::record::check [json::json2dict $first] \
+    list [expr {$first eq $second}] [string first $kit_root $first] [kowcompsizer::record::check [json::json2dict $first] \
         [kowcompsizer::record::kinds [lindex [huddle::json2huddle $first] 1]]]
 } -result {1 -1 {}}
