@@ -18,7 +18,18 @@ Each charge is taken over the swing of its node, by summing the tables' capacita
 
 `make energy-study` runs `doc/energy/branches.tcl`. It builds the dynamic bench as the sign-off runs it on the schematic, with every pfet group of the committed record's topology on its own 0 V source from vdd, and integrates each meter over the bench's window. The sum of the meters equals the bench's own energy figure at every point. Each run costs about 2 s of CPU. Each cell below gives the meter, the model and the model's error, (predicted - measured) / measured, in fJ per decision, without wiring because the study simulates the schematic.
 
-The sized cell, from `make energy-study` in the CI run of commit f988acf (`.ci/run` on a fresh clone, 2026-12-23), which printed the same table as the run here on that tree:
+The sized cell, from `make energy-study` here on the sources of this commit (2026-12-24), which CI repeats. The study takes the bench's 2 ns step limit with it. With the 5 ns limit that the benches had for a while, the schematic took the last decision at ff_hot and 1.2 of the bias the wrong way.
+
+| Branch | tt, 0.8 | tt, 1.2 | ff_hot, 0.8 | ff_hot, 1.2 |
+|---|---|---|---|---|
+| buffers | 31.8 / 33.2 (+4 %) | 31.7 / 32.2 (+2 %) | 52.4 / 50.7 (-3 %) | 47.5 / 45.9 (-3 %) |
+| reset | 66.7 / 70.8 (+6 %) | 71.0 / 76.2 (+7 %) | 86.2 / 89.9 (+4 %) | 89.7 / 95.1 (+6 %) |
+| latch | 8.6 / 8.8 (+3 %) | 8.6 / 8.5 (-1 %) | 14.0 / 9.2 (-34 %) | 14.0 / 8.8 (-37 %) |
+| bias | 7.0 / 7.0 (0 %) | 10.5 / 10.5 (0 %) | 7.3 / 7.3 (0 %) | 11.0 / 11.0 (0 %) |
+| inputs | 7.7 / 7.5 (-2 %) | 7.7 / 7.5 (-2 %) | 10.1 / 9.8 (-3 %) | 10.1 / 9.8 (-3 %) |
+| total | 121.8 / 127.3 (+5 %) | 129.5 / 134.9 (+4 %) | 170.0 / 166.9 (-2 %) | 172.3 / 170.6 (-1 %) |
+
+The cell sized at 7c5f2d8 (48 um2 pair), from `make energy-study` in the CI run of commit f988acf, with the model of that commit:
 
 | Branch | tt, 0.8 | tt, 1.2 | ff_hot, 0.8 | ff_hot, 1.2 |
 |---|---|---|---|---|
@@ -42,53 +53,67 @@ The first cut before sizing, from `make energy-study` in the CI run of commit 16
 | inputs | 6.1 / 5.5 (-10 %) | 6.1 / 5.5 (-10 %) | 7.8 / 7.1 (-9 %) | 7.8 / 7.1 (-9 %) |
 | total | 153.4 / 148.4 (-3 %) | 163.5 / 156.8 (-4 %) | 223.1 / 200.6 (-10 %) | 218.8 / 202.2 (-8 %) |
 
-Sizing took out the NOR and the clock gating (41 fJ at ff_hot), and the latch-node cut with buffer pfets of L = 3 um took 26 fJ to 36 fJ off the buffers at ff_hot. The reset branch grew by 42 fJ to 43 fJ at ff_hot, because the sized pair has 48 um2 per side against 32 um2, so the integration and tail nodes carry more junction and the pair's channel more charge (see the three attempts below).
+Sizing took out the NOR and the clock gating (41 fJ at ff_hot), and the latch-node cut with longer buffer pfets took 26 fJ to 36 fJ off the buffers at ff_hot. The reset branch grows with the pair, because the pair's drains and channel sit on the integration and tail nodes: at ff_hot it drew 112 fJ to 117 fJ with the 48 um2 pair and 86 fJ to 90 fJ with the 32 um2 pair of the present cell.
 
-The model is within 20 % of every meter but the sized cell's latch pfets at tt, which draw only 4.4 fJ and 4.5 fJ. There the model counts the loser's latch pfet feeding the loser's latch nfet up to the buffer's switching point, and with the latch nfets of the sized cell that fight ends earlier in the simulation. The miss is listed as `kowcompsizer:energy-branches`. At ff_hot the reset branch is 11 % to 14 % low, and the buffers 10 %, from Miller charge through overlaps that the tables' `cgd` leaves out.
+The model of the present cell is within 7 % of every meter but the latch pfets at ff_hot, which it reads 34 % and 37 % low (4.8 fJ and 5.2 fJ). The winner's latch pfet is off through the hold but leaks into the held node, and the model counts that only roughly. The miss is listed as `kowcompsizer:energy-branches`. The reset branch at ff_hot, which the old model read 11 % to 14 % low, is now within 6 %, because the model counts the hold of the latch cut.
 
-## Energy at the 18 points before and after sizing
+## Energy at the 18 points
 
-Both columns are the sign-off's dynamic bench on the extracted cell. The first cut is from the CI run of commit 16cffd9 (layout of 79c1387), the sized cell from the CI run of commit f988acf, which printed the same figures as the sign-off run here on that tree. The model's column is `make check` on the sized cell, with the wiring of its extracted netlist, in `build/check/prediction.md`.
+All columns but the model's are the sign-off's dynamic bench on the extracted cell. The first cut is from the CI run of commit 16cffd9, the cell sized at 7c5f2d8 (48 um2 pair) from the CI run of f988acf, and the cell sized now from the sign-off run here on the sources of this commit (2026-12-24, KLU with a 2 ns step limit), which CI repeats. The model's column is `make check` on the cell sized now, with the wiring of its extracted netlist (`build/check/prediction.md`).
 
-| Corner | Bias | First cut (fJ) | Sized (fJ) | Model, sized (fJ) | Model over bench |
+| Corner | Bias | First cut (fJ) | Sized at 7c5f2d8 (fJ) | Sized now (fJ) | Model, sized now (fJ) | Model over bench |
+|---|---|---|---|---|---|---|
+| tt | 0.8 | 198.1 | 157.6 | 142.0 | 150.9 | 1.06 |
+| tt | 1.2 | 208.8 | 167.9 | 149.8 | 157.0 | 1.05 |
+| ss_cold | 0.8 | 182.4 | 137.8 | 122.6 | 127.4 | 1.04 |
+| ss_cold | 1.2 | 193.4 | 146.6 | 129.1 | 134.4 | 1.04 |
+| ss_hot | 0.8 | 189.8 | 156.9 | 138.4 | 141.6 | 1.02 |
+| ss_hot | 1.2 | 201.8 | 167.1 | 145.6 | 148.8 | 1.02 |
+| ff_cold | 0.8 | 219.3 | 167.4 | 154.5 | 171.1 | 1.11 |
+| ff_cold | 1.2 | 226.0 | 177.9 | 161.5 | 174.0 | 1.08 |
+| ff_hot | 0.8 | 282.6 | 217.4 | 200.8 | 202.7 | 1.01 |
+| ff_hot | 1.2 | 274.0 | 221.2 | 200.8 | 202.1 | 1.01 |
+| sf_cold | 0.8 | 181.3 | 139.7 | 127.9 | 130.0 | 1.02 |
+| sf_cold | 1.2 | 194.4 | 149.8 | 135.9 | 137.4 | 1.01 |
+| sf_hot | 0.8 | 234.2 | 214.3 | 186.1 | 187.1 | 1.01 |
+| sf_hot | 1.2 | 240.4 | 220.5 | 191.2 | 191.3 | 1.00 |
+| fs_cold | 0.8 | 180.3 | 139.1 | 123.7 | 132.3 | 1.07 |
+| fs_cold | 1.2 | 189.8 | 147.8 | 130.2 | 137.4 | 1.06 |
+| fs_hot | 0.8 | 279.4 | 190.8 | 179.0 | 201.9 | 1.13 |
+| fs_hot | 1.2 | 281.5 | 201.0 | 184.1 | 202.4 | 1.10 |
+
+The cell sized now draws 122.6 fJ to 200.8 fJ, over the 200 fJ limit by 0.4 % at ff_hot at both bias points. The step limit matters at that margin. At ff_hot and 0.8 of the bias the same run read 199.4 fJ with a 5 ns step limit, 200.8 fJ with 2 ns, 201.2 fJ with 1 ns and 201.1 fJ with 0.5 ns (copies of the sign-off's run here), so the benches keep 2 ns.
+
+The model now reads high everywhere on this cell, by up to 13 % at fs_hot, and it is within 1 % at ff_hot and sf_hot, where the bench is highest. Before the model counted the hold of the latch cut (`doc/latch_model.md`, The hold), it read ff_hot and sf_hot 7 % to 11 % low.
+
+## Records signed off for the energy row
+
+Each record below was laid out with `layout/comparator.tcl` and judged by `signoff run signoff/comparator_800k.toml --only drc,lvs,pex,spec` on its extracted cell (runs here, 2026-12-23 and 2026-12-24). The first three are from the previous sizing, the others from the present ranking. All have the latch-node cut and the clock gated by the controller, buffer nfets of 0.42/0.5 um and a 1/4 um diode.
+
+| Record | Pair, mirror, bias | Latch nfets, buffer pfets, diode `en` switch | Worst energy | Offset sigma, 40 samples | Other rows |
 |---|---|---|---|---|---|
-| tt | 0.8 | 198.1 | 157.6 | 156.6 | 0.99 |
-| tt | 1.2 | 208.8 | 167.9 | 165.2 | 0.98 |
-| ss_cold | 0.8 | 182.4 | 137.8 | 133.0 | 0.96 |
-| ss_cold | 1.2 | 193.4 | 146.6 | 140.4 | 0.96 |
-| ss_hot | 0.8 | 189.8 | 156.9 | 149.5 | 0.95 |
-| ss_hot | 1.2 | 201.8 | 167.1 | 158.3 | 0.95 |
-| ff_cold | 0.8 | 219.3 | 167.4 | 171.6 | 1.03 |
-| ff_cold | 1.2 | 226.0 | 177.9 | 178.5 | 1.00 |
-| ff_hot | 0.8 | 282.6 | 217.4 | 199.6 | 0.92 |
-| ff_hot | 1.2 | 274.0 | 221.2 | 205.0 | 0.93 |
-| sf_cold | 0.8 | 181.3 | 139.7 | 135.2 | 0.97 |
-| sf_cold | 1.2 | 194.4 | 149.8 | 143.3 | 0.96 |
-| sf_hot | 0.8 | 234.2 | 214.3 | 190.2 | 0.89 |
-| sf_hot | 1.2 | 240.4 | 220.5 | 197.9 | 0.90 |
-| fs_cold | 0.8 | 180.3 | 139.1 | 137.4 | 0.99 |
-| fs_cold | 1.2 | 189.8 | 147.8 | 145.5 | 0.98 |
-| fs_hot | 0.8 | 279.4 | 190.8 | 200.4 | 1.05 |
-| fs_hot | 1.2 | 281.5 | 201.0 | 206.8 | 1.03 |
+| 1, sized at 7c5f2d8 | 4/3 um, 24 fingers, 6 nA | 0.42/1, 0.42/3, 0.42/0.35 | 221.2 fJ, 5 points over | 0.857 mV | met |
+| 2, the first cut's pair | 2/4 um, 19 fingers, 5 nA | 0.42/1, 0.42/2, 0.42/0.35 | 190.8 fJ, none over | 1.215 mV | met |
+| 3, record 2 with wider latch nfets | 2/4 um, 19 fingers, 5 nA | 1/1, 0.42/2, 0.42/0.35 | 206.4 fJ, 2 points over | 1.51 mV | met |
+| 4, ranking with the earlier model | 4/2 um, 24 fingers, 6 nA | 1/1, 0.42/3, 0.42/0.35 | 212.9 fJ, 4 points over | 1.318 mV | met |
+| 5, first ranking with the hold in the model | 2/4 um, 24 fingers, 6 nA | 1/1, 0.42/2, 0.42/1 | 199.9 fJ with a 5 ns step limit | 1.330 mV | met |
+| 6, the committed record | 2/4 um, 24 fingers, 6 nA | 1/1, 0.42/2, 0.42/0.35 | 199.5 fJ with 5 ns, 200.8 fJ with 2 ns | 1.404 mV | met |
+| 7, with the systematic offset in the total | 2/4 um, 24 fingers, 6 nA | 1/1, 0.42/2, 0.42/1, reset pfets 0.42/1.5 | 205.8 fJ, 2 points over (5 ns) | 1.368 mV | met |
+| 8, with no offset allowance | 2/4 um, 24 fingers, 6 nA | 1/1, 0.42/3, 0.42/1 | 203.5 fJ, 2 points over (5 ns) | 1.471 mV | met |
 
-Sizing brought the worst point from 282.6 fJ to 221.2 fJ, and the points over 200 fJ from 10 to 5 (ff_hot, sf_hot and fs_hot at 1.2 of the bias). The model ranks fs_hot worst, where the bench has ff_hot and sf_hot, and it is 7 % to 11 % low at those two corners. The extracted wiring of the sized layout is listed in `doc/sizing.md`.
+Records 5 and 6 were the two leading candidates of one search and differ only in the diode's `en` switch. Record 6 had the larger worst margin after extraction (0.5 fJ against 0.1 fJ with the 5 ns step), and it is the one that the sizer now returns. With the 2 ns step limit the benches keep, both are over the limit.
 
-## Three attempts at the energy row
+Record 4 led the ranking while the model still read the hot corners low. Once the model counted the hold, the search moved to the narrow 2/4 um pair. Records 7 and 8 show how flat the search is here. With the measured systematic offset of 0.25 mV added to the total, or without the offset allowance, the ranking moved 3 fJ to 6 fJ up or down the energy axis for a few tenths of a percent of the offset bound.
 
-The energy row is not met, and it stays in `signoff/pending` with the worst figure. Each attempt below was laid out with `layout/comparator.tcl` of commit f988acf and judged by `signoff run signoff/comparator_800k.toml --only drc,lvs,pex,spec` on its extracted cell (runs here, 2026-12-23). All three have the latch-node cut and the clock gated by the controller.
+## Why the energy row is still open
 
-| Attempt | Record | Worst energy | Offset sigma, model at tt | Offset sigma, sign-off's 40 samples | Other rows |
-|---|---|---|---|---|---|
-| 1, the sizer's record | pair 4/3 um per unit, mirror 24 fingers, diode 1/4 um, bias 6 nA, latch nfets 0.42/1 um, buffer nfets 0.42/0.5 um, buffer pfets 0.42/3 um | 221.2 fJ at ff_hot, 1.2 of the bias, 5 points over | 1.20 mV | 0.857 mV | all met |
-| 2, the pair of the first cut | pair 2/4 um, mirror 19 fingers, diode 1/4 um, bias 5 nA, latch nfets 0.42/1 um, buffer pfets 0.42/2 um | 190.8 fJ at ff_hot, 0.8 of the bias, none over | 1.44 mV, over the 1.4 mV target | 1.215 mV | all met |
-| 3, attempt 2 with latch nfets of 1/1 um | as attempt 2 | 206.4 fJ at ff_hot, 0.8 of the bias, 2 points over | 1.39 mV | 1.51 mV | all met |
+The sizer's ranking (`doc/sizing.md`) finds no candidate that keeps every limit with the model's allowances. The total offset row needs a predicted sigma under 1.305 mV (40 samples, 99.9 %), which the pair alone reaches only with 35 um2 per side, and the energy row needs the model under 188 fJ at every corner. The energy-offset curve of the search has 203 fJ at 32 um2 and 222 fJ at 48 um2. The closest candidate breaks both rows by about 8 % in the model's terms, and after extraction it draws 200.8 fJ.
 
-What binds is the offset target of the architecture's Sizing search section, 0.7 of the limit with the model. The pair's own Pelgrom term is 1.364 mV at 32 um2 per side, so a 32 um2 pair leaves only 0.32 mV for the latch term, against 0.47 mV with latch nfets of 0.42/1 um. The latch nfets need more than twice that area, and the gate load of 1/1 um devices on the latch nodes cost 16 fJ at ff_hot in attempt 3. The next pair of the grid, 48 um2, puts attempt 1 30 fJ over attempt 2 at ff_hot (the two also differ in bias and mirror). Attempt 2 meets every limit after extraction, but its model offset is 3 % over the target, so the sizer cannot return it. The sizer already takes every topology option of the Energy section and the buffer length that the model favours, and the reworked layout cut the extracted wiring of the whole cell from 103 fF (first cut) to 82 fF (attempt 2).
-
-The rows' `out_of_reach` records belong in the configuration, but the energy row is in the locked limits file, and `signoff validate` refuses a second `[[spec]]` row of the same name in `signoff/comparator_800k.toml` ("needs a name of its own"). The attempts are therefore recorded here and named in the pending row.
+Record 2 met every row on the sign-off's draw with 9 fJ to spare. Its model sigma of 1.44 mV puts the total-offset bound at 1.106 of the limit, so the ranking places it behind the committed record, and the sizer cannot return it. The two demands on the sizer (keep every limit with the spread of a fresh 40-sample draw, and meet the energy row on the fixed draw) cannot both be met by any candidate of this search, and the row stays open with its figure. Energy could come down through less capacitance on the switched nets of the layout (about 2 fJ per fF on a latch node) or a lower latch-node swing, which neither the search nor the layout script offers yet.
 
 ## What the model leaves out
 
+- **The latch pfets through the hold.** The loser's latch pfet holds its node at vdd while the winner's off pfet leaks into the held node, and at ff_hot the meter shows 13 fJ against the model's 9 fJ (`kowcompsizer:energy-branches`).
 - **The mirror gate's lift at the `clk` edge.** When the clock switch closes, the mirror drain jumps from 0 V to the tail's level and pulls the held gate up through the mirror's gate-drain capacitance. On the sized cell the gate rose by 33 mV to 48 mV at every evaluate edge in the sign-off's dynamic runs (`make gate-step`, `build/startup/gate_step.md`) and came back before the next edge. The model computes the lift (`gate_lift_v`, see `doc/latch_model.md`) but does not apply it to the tail current.
 - **The pair's channel at the `clk` edge.** The same edge drops the tail node, the pair's channel forms, and its drain share kicks the integration nodes up (from 0.855 V to 1.37 V at ff_hot in a scratch probe of a schematic with the 48 um2 pair, not kept in the repository). The model now counts this kick in the integration gain, and so in the offset (`kick_v`, `doc/latch_model.md`), but not in the timing, where it and the gate lift act against each other. The decision times of the sized cell run 0.74 to 1.44 of the bench (`make check`).
 - **Overlap capacitance.** ngspice's `cgs` and `cgd`, which the tables store, hold only the intrinsic part. Miller charge through overlaps is missing everywhere, most visibly in the buffers and the reset branch at ff_hot.

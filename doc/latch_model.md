@@ -42,7 +42,7 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 | systematic offset | `signoff sim ... offset --samples 0` on the extracted cell at every corner | the model predicts none; the cell reads -0.15 mV at tt and the cold corners and -0.25 mV at the hot ones (the bench's last step is 0.05 mV) |
 | integration kick | a scratch schematic probe with the 48 um2 pair at ff_hot, not kept in the repository | 0.46 V against 0.51 V; `tests/model.test`, `model.kick-hand`, checks the arithmetic |
 | pair gm/ID in weak inversion | 1/(n kT/q) with n from the table's subthreshold slope (`tests/model.test`, `model.weak-inversion`) | within 3 % |
-| energy per branch | a 0 V meter on each branch of the schematic (`make energy-study`) | within 11 % but the latch pfets at ff_hot (`doc/energy.md`) |
+| energy per branch | a 0 V meter on each branch of the schematic (`make energy-study`) | within 7 % but the latch pfets at ff_hot, -34 % and -37 % (`doc/energy.md`) |
 | energy, total | the sign-off's dynamic bench at 18 points, with extracted wiring | 1.00 to 1.13 of the bench on the sized cell, 0.941 to 1.052 on the earlier sized cell (`doc/energy.md`) |
 | one C V^2 term | 10 fF more on `outp`, on `go` and on the controller's `clk` (`tests/model.test`) | 14.4 fJ at 1.2 V, within 3 % |
 | decision time | the sign-off's dynamic bench, as information | 0.69 to 1.38 of the bench on the sized cell, 0.74 to 1.44 on the earlier one |

@@ -50,14 +50,14 @@ The allowance of a figure is the model's worst error against simulation for that
 
 | Row | Factor | Addition | From |
 |---|---|---|---|
-| offset sigma | 1.0072 | | the first cut, 1.39 mV predicted against 1.40 mV pooled over 160 samples |
-| systematic offset | | 0.05 mV | the model predicts none, and the extracted cell read -0.047 mV to -0.050 mV without mismatch |
-| decision time | 1.455 | | this sized cell at fs_hot, 1.2 of the bias, 32.1 ns against 46.7 ns |
+| offset sigma | 1.0072 | | the first cut, 1.39 mV predicted against 1.40 mV pooled over 160 samples (`doc/latch_model.md` gives the other comparisons) |
+| systematic offset | | 0.25 mV | the model predicts none, and the sized cell reads -0.15 mV to -0.25 mV without mismatch |
+| decision time | 1.455 | | record 5 of `doc/energy.md` at fs_hot, 1.2 of the bias, 32.1 ns against 46.7 ns |
 | energy | 1.0627 | | the same cell at sf_hot, 1.2 of the bias, 207.5 fJ against 220.5 fJ |
 | powered-down current | 1.076 | 0.07 nA | 0.66 nA against 0.71 nA at ff_hot, and up to 0.07 nA at tt and the cold corners where the model reads less |
 | area | 1 | | the area model repeats the layout script exactly |
 
-The offset rows also carry the spread of the sign-off's estimate from its 40 samples, because a fixed draw is judged on every landing. The sigma of 40 samples stays under 1.3592 times the true sigma with 99.9 % probability (chi-square with 39 degrees of freedom), and their mean within 3.0902 sigma / sqrt(40). So the predicted sigma with its allowance, sigma', must stay under 2.0 mV / 1.3592 = 1.471 mV, and the systematic offset + 3 x 1.3592 sigma' + 3.0902 sigma' / sqrt(40) inside 6.0 mV. The second binds first: it leaves room for a predicted sigma of 1.294 mV, which the pair alone reaches only with 35.6 um2 per side, against the 30.4 um2 that the 1.4 mV offset target needs. Both factors are computed from the `samples` of the limits file. The model has no noise row yet, so noise is not ranked.
+The offset rows also carry the spread of the sign-off's estimate from its 40 samples, because a fixed draw is judged on every landing. The sigma of 40 samples stays under 1.3592 times the true sigma with 99.9 % probability (chi-square with 39 degrees of freedom), and their mean within 3.0902 sigma / sqrt(40). So the predicted sigma with its allowance, sigma', must stay under 2.0 mV / 1.3592 = 1.471 mV, and the predicted systematic offset + 3 x 1.3592 sigma' + 3.0902 sigma' / sqrt(40) inside 6.0 mV. The model's cell is symmetric and predicts no systematic offset, so the total takes none, and the systematic row alone takes the 0.25 mV allowance. The total binds first: it leaves room for a predicted sigma of 1.305 mV, which the pair alone reaches only with 35.0 um2 per side, against the 30.4 um2 that the 1.4 mV offset target needs. Both factors are computed from the `samples` of the limits file. The model has no noise row yet, so noise is not ranked.
 
 ### Stages
 
@@ -84,22 +84,46 @@ A spec may narrow the search with a `search` dict (passes, budget, finalists, pa
 | mirror_tail | 1 | 4 | 2 | 24 |
 | switch_tail_en | 1 | 2 | 0.35 | 1 |
 | mirror_diode | 1 | 1 | 4 | 1 |
-| switch_diode_en | 1 | 0.42 | 1 | 1 |
+| switch_diode_en | 1 | 0.42 | 0.35 | 1 |
 | latch_n | 2 | 1 | 1 | 1 |
 | latch_p, reset | 2 each | 0.42 | 1 | 1 |
 | buffer_n | 2 | 0.42 | 0.5 | 1 |
 | buffer_p | 2 | 0.42 | 2 | 1 |
 
-The bias is 6 nA. The grid at the start sizes put the 32 um2 pair of 2/4 um with the 24-finger mirror first. The refinement took buffer pfets of L = 3 um, a bias of 6 nA, buffer nfets of 0.42/0.5 um, buffer pfets back to L = 2 um and a diode `en` switch of L = 1 um. In the grid at the refined sizes no other pair or tail current ranked ahead, and the feasibility stage printed the energy-offset curve below.
+The bias is 6 nA. The grid at the start sizes put the 32 um2 pair of 2/4 um with the 24-finger mirror first. The refinement took buffer pfets of L = 3 um, a bias of 6 nA, buffer nfets of 0.42/0.5 um and buffer pfets back at L = 2 um, after which no single move ranked ahead. In the grid at the refined sizes no other pair or tail current ranked ahead, and the feasibility stage printed the energy-offset curve below (model figures at the search's five corners).
 
-| Pair per side | Least worst-corner energy (model) | Offset sigma at tt (model) | Limits key |
+| Pair per side | Least worst-corner energy | Offset sigma at tt | Limits key |
 |---|---|---|---|
-| 24 um2 | 196.0 fJ at fs_hot | 1.616 mV | 1.247 |
-| 32 um2 | 203.1 fJ at ff_hot | 1.407 mV | 1.087 |
-| 48 um2 | 222.6 fJ at ff_hot | 1.161 mV | 1.183 |
-| 64 um2 | 243.7 fJ at ff_hot | 1.016 mV | 1.295 |
+| 24 um2 | 195.8 fJ at fs_hot | 1.616 mV | 1.239 |
+| 32 um2 | 202.9 fJ at ff_hot | 1.407 mV | 1.079 |
+| 48 um2 | 222.4 fJ at ff_hot | 1.161 mV | 1.182 |
+| 64 um2 | 243.4 fJ at ff_hot | 1.016 mV | 1.293 |
 
-No candidate keeps every limit with its allowance. The closest is the record above, where the total offset row binds at 1.087 (the 40-sample total with a predicted sigma of 1.407 mV raised by its spread) and energy at 1.079 (203.1 fJ at ff_hot raised by the 6.3 % allowance). A smaller pair trades the energy ratio for a worse offset ratio, and a larger one the other way round. With the wiring of the previous budget the sizer returned the same record, so the wiring budget of the spec, now taken from this layout's extraction, has converged.
+No candidate keeps every limit with its allowance. The record is the closest, where the total offset row binds at 1.079 (the 40-sample total with a predicted sigma of 1.407 mV) and energy at 1.078 (202.9 fJ at ff_hot raised by the 6.3 % allowance). A smaller pair trades the energy ratio for a worse offset ratio, and a larger one the other way round. The three finalists at every corner were candidates #63, #65 (the diode's `en` switch at L = 1 um) and #47 (buffer pfets at L = 3 um), all at a limits key of 1.079, and #63 ranked first. The spec's wiring budget is taken from the extraction of record 5 of `doc/energy.md`, which differs from this record only in the diode's `en` switch, and sizing with it returned this record.
+
+Every other target but energy and offset sigma is met: decision time 0.73 of its target at sf_cold, powered-down current 0.33, leakage 0.30, start-up 0.98 and area 0.78.
+
+## After extraction
+
+The sign-off here on the sources of this commit (2026-12-24) passed lock, lef, rebuilt, lvs, pex, drc and its four faults, and ended SIGNOFF OPEN with the spec rows of `signoff/pending` open. CI repeats it. The cell is 35.96 um by 26.14 um.
+
+| Row | Limit | Sized cell |
+|---|---|---|
+| offset sigma, 40 samples at tt | 2.0 mV | 1.404 mV |
+| total offset, mean and 3 sigma | 6.0 mV | -4.51 mV |
+| decision time at 1 mV | 300 ns | 41.8 ns to 82.8 ns (ss_cold, 0.8 of the bias) |
+| decision time after a 99 us idle (sf_hot, ff_hot) | 300 ns | 47.8 ns to 66.5 ns |
+| energy per decision | 200 fJ | 122.6 fJ to 200.8 fJ, over at ff_hot at both bias points (`doc/energy.md`) |
+| powered-down current | 20 nA | 0.017 nA to 3.30 nA (fs_hot) |
+| area | 1500 um2 | 940.0 um2 |
+
+The prediction check's own 240 samples (`make check`, seed 1) gave 1.481 mV with a 95 % interval of 1.360 mV to 1.627 mV and a mean of -0.31 mV, against 1.407 mV predicted. So the total of mean and 3 sigma of that draw is 4.75 mV. The quarter-area fault (pair units of 2/1 um) read 2.456 mV on the sign-off's 40 samples in a sign-off run here on the same record with the earlier 5 ns step limit, and CI repeats it.
+
+Without mismatch (`signoff sim signoff/comparator_800k.toml offset --samples 0`, run here) the extracted cell reads -0.15 mV at tt and the cold corners and -0.25 mV at the hot ones, against -0.05 mV for the cell sized at 7c5f2d8. The extracted wiring of `lp` and `ln` differs by 0.01 fF and that of `dip` and `din` by 0.03 fF, inside the 0.1 fF of findings R4 and S7, but `clk` couples 0.12 fF onto `din` against 0.08 fF onto `dip` at the clock switch's gate contact, east of the axis. Moving that contact's met2 line to both sides made the offset -0.25 mV at every corner in a trial layout here, so it was not kept. The systematic offset is 0.25 mV of the 0.5 mV row, which the S-curve bench of a later issue measures, and the sizer carries it as that row's allowance.
+
+| Net | lp | ln | dip | din | tail | clk | outp, outn | tail_b | ibias |
+|---|---|---|---|---|---|---|---|---|---|
+| Wiring (fF) | 5.871 | 5.858 | 5.730 | 5.763 | 4.015 | 3.389 | 0.550 | 13.332 | 24.727 |
 
 ## The held mirror gate
 
@@ -107,13 +131,13 @@ No candidate keeps every limit with its allowance. The closest is the record abo
 
 | Corner | Bias | Gate at en rise (mV) | Step at the evaluate edges (mV) | First decision (ns) |
 |---|---|---|---|---|
-| tt | 0.8 | 344.1 | +39.0 to +39.4 | 66.1 |
-| tt | 1.2 | 359.7 | +38.3 to +39.3 | 55.8 |
-| ff_hot | 0.8 | 269.2 | +47.2 to +47.5 | 58.7 |
-| ff_hot | 1.2 | 287.0 | +47.9 to +48.5 | 47.2 |
-| ss_cold | 0.8 | 391.7 | +33.4 to +34.0 | 89.8 |
-| ss_cold | 1.2 | 406.3 | +31.6 to +32.7 | 78.4 |
-| sf_cold | 0.8 | 338.2 | +37.5 to +37.9 | 97.8 |
-| sf_cold | 1.2 | 352.8 | +37.6 to +38.3 | 83.2 |
+| tt | 0.8 | 344.3 | +34.0 to +34.8 | 57.8 |
+| tt | 1.2 | 359.9 | +31.4 to +32.8 | 49.8 |
+| ff_hot | 0.8 | 269.6 | +43.1 to +43.6 | 51.4 |
+| ff_hot | 1.2 | 287.5 | +41.6 to +42.6 | 41.8 |
+| ss_cold | 0.8 | 391.9 | +27.6 to +28.6 | 82.8 |
+| ss_cold | 1.2 | 406.5 | +24.5 to +25.9 | 73.1 |
+| sf_cold | 0.8 | 338.2 | +33.6 to +34.2 | 79.3 |
+| sf_cold | 1.2 | 353.1 | +31.8 to +33.0 | 67.6 |
 
-The idle bench's first conversion after 99 us with `en` low took at most 81.7 ns at sf_hot and 70.3 ns at ff_hot, against 69.9 ns and 58.7 ns in the dynamic bench, both at 0.8 of the bias. On the schematic of a candidate of these sizes, scratch runs here of the idle bench at all nine corners (2026-12-23, not kept) found the slowest first decision after the idle at sf_cold (86.2 ns), not at the two corners of the row, because the integration nodes precharge further during a long idle. The row is measured only at sf_hot and ff_hot, where the gate droops most, and the sf_cold case is 214 ns inside the limit.
+The table is `make gate-step` on the sign-off's runs here on the sources of this commit. The idle bench's first conversion after 99 us with `en` low took at most 66.5 ns at sf_hot. For the cell sized at 7c5f2d8, scratch runs of the idle bench on the schematic at all nine corners (2026-12-23, not kept) found the slowest first decision after the idle at sf_cold (86.2 ns), not at the two corners of the row, because the integration nodes precharge further during a long idle. The row is measured only at sf_hot and ff_hot, where the gate droops most, and that sf_cold case was 214 ns inside the limit. It was not run again on the present cell.
