@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the faults that the design review of the architecture found before design started, of the cases from the second review of the architecture, of the review of the energy and budget changes, and of the review of the sized comparator with its new topology. Each row gives the failing case, how severe it is, what was done about it, and the run or test that covers it. A row whose test belongs to a later issue says so. "Sign-off run" means ``signoff run signoff/comparator_800k.toml`` on the extracted layout, as CI runs it.
+This is the project's own table of the faults that the design review of the architecture found before design started, of the cases from the second review of the architecture, of the review of the energy and budget changes, of the review of the sized comparator with its new topology, and of the review of the ranking, the offset check and the simulation budget. Each row gives the failing case, how severe it is, what was done about it, and the run or test that covers it. A row whose test belongs to a later issue says so. "Sign-off run" means ``signoff run signoff/comparator_800k.toml`` on the extracted layout, as CI runs it.
 
 Findings of the first review
 ----------------------------

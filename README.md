@@ -41,7 +41,7 @@ The sizer and the comparator it sized are explained in `doc/sizing.md`, the hand
 
 ## Sizer
 
-`kowcompsizer size [SPEC] [--out FOLDER] [--jobs N]` (`make size`, with `JOBS` processes, default `nproc`) sizes the comparator of a spec dict (default `spec/comparator_800k.tcl`) against the design targets of its `targets` dict at every table corner, with the wiring capacitance of its `wiring` dict, and writes `build/views/<cell>/sizing.json`: the sizes, the bias, the topology, the predicted figures at every corner and the tables' headers. It prints a line per stage (feasibility of the offset and energy targets together, the grid, each refinement pass, the topology options, and every target at its worst corner). A spec with a missing or garbled key or a kit that is not under `$PDK_ROOT` fails with a message naming it and writes nothing. The committed `design/comparator_800k/sizing.json` is a copy of that output, and the sign-off's `rebuilt` check compares the two. `doc/sizing.md` describes the targets and the search.
+`kowcompsizer size [SPEC] [--out FOLDER] [--jobs N]` (`make size`, with `JOBS` processes, default `nproc`) sizes the comparator of a spec dict (default `spec/comparator_800k.tcl`) against the limits of the limits file it names and the design targets of its `targets` dict, with the wiring capacitance of its `wiring` dict, and writes `build/views/<cell>/sizing.json`: the sizes, the bias, the topology, the predicted figures at every corner and the tables' headers. Candidates are ranked first by how far they break any limit once each predicted figure is raised by the model's worst error so far (and the offset rows by the spread of the sign-off's 40 samples), then by the design targets, then by the energy at tt. The search is bounded by a count of candidates. It prints a line per stage (the grid, each refinement pass, the grid again at the refined sizes, the energy-offset curve with the rows that bind, the topology options, the finalists at every corner, and every limit and target at its worst point). A spec with a missing or garbled key or a kit that is not under `$PDK_ROOT` fails with a message naming it and writes nothing. The committed `design/comparator_800k/sizing.json` is a copy of that output, and the sign-off's `rebuilt` check compares the two. The tables' headers and the record name the kit's model library relative to `$PDK_ROOT`, so the record does not depend on where the kit is installed, and the Makefile exports its `PDK_ROOT` (default `/opt/pdk`) to Magic and the tools. `doc/sizing.md` describes the ranking, the targets and the search.
 
 ## Latch model and prediction check
 
@@ -49,14 +49,14 @@ The sizer and the comparator it sized are explained in `doc/sizing.md`, the hand
 
 `kowcompsizer check prediction [--devices] [--record FILE] [--jobs N]` (`make check`, after the sign-off) simulates what the model predicts. Every device is biased on its own at its predicted terminal voltages and `.op` at every table corner compares its id and gm. The whole cell is held at the frozen integration point and its tail current, tail node and pair VGS are compared. A figure more than 30 % off fails and is named. The check writes `build/check/prediction.md`, which also lists the decision time and energy against the sign-off's dynamic bench, with the extracted wiring, as information.
 
-The offset sigma at tt is judged against a Monte Carlo run of our own, because the sign-off's 40 samples leave about 11 % of relative standard error on a sigma. The check runs `signoff sim signoff/comparator_800k.toml offset --samples 240 --seed 1 --out build/check/offset_mc -j N` (log in `build/check/offset_mc.log`) and reads every sample's `vos_mv` from the run folders under `build/check/offset_mc/spec/offset/`, whose `spec/values.csv` must give the same sigma. With `--seed 1` signoff numbers the samples 10001 to 10240, so they never repeat the sign-off's draw (seeds 1 to 40). The 95 % interval of the sigma comes from the chi-square distribution with n - 1 degrees of freedom, and it must lie within 10 % of the estimate on both sides, which takes at least 234 samples. A smaller count fails the check as too few samples. The check also fails when signoff sim exits non-zero or cannot be started, when a sample is missing, printed no number, logged an ngspice error or ended its search at the end of the bench's range (12.75 mV, a latch that never decided), and when there are fewer or more samples than asked for. The sign-off's 40-sample sigma from `build/signoff/comparator_800k/report.json` is printed beside the result with its own interval, as information only, and a missing or unreadable report is noted without failing anything. `make check` at commit d68e591, on one core after `signoff run signoff/comparator_800k.toml --only spec`, printed:
+The offset sigma at tt is judged against a Monte Carlo run of our own, because the sign-off's 40 samples leave about 11 % of relative standard error on a sigma. The check runs `signoff sim signoff/comparator_800k.toml offset --samples 240 --seed 1 --out build/check/offset_mc -j N` (log in `build/check/offset_mc.log`) and reads every sample's `vos_mv` from the run folders under `build/check/offset_mc/spec/offset/`, whose `spec/values.csv` must give the same sigma. With `--seed 1` signoff numbers the samples 10001 to 10240, so they never repeat the sign-off's draw (seeds 1 to 40). The 95 % interval of the sigma comes from the chi-square distribution with n - 1 degrees of freedom, and it must lie within 10 % of the estimate on both sides, which takes at least 234 samples. A smaller count fails the check as too few samples. The check also fails when signoff sim exits non-zero or cannot be started, when a sample is missing, printed no number, logged an ngspice error or ended its search at the end of the bench's range (12.75 mV, a latch that never decided), and when there are fewer or more samples than asked for. The sign-off's 40-sample sigma from `build/signoff/comparator_800k/report.json` is printed beside the result with its own interval, as information only, and a missing or unreadable report is noted without failing anything. `make check` here on the committed record (2026-12-24, after the sign-off, six cores) printed:
 
 ```
-check prediction: offset sigma 1.13 mV from 240 samples (95 % 1.03 to 1.24 mV), predicted 1.20 mV (+6.8 %)
-check prediction: sign-off's offset sigma 0.857 mV from 40 samples (95 % 0.702 to 1.10 mV), information only
+check prediction: offset sigma 1.48 mV from 240 samples (95 % 1.36 to 1.63 mV), predicted 1.41 mV (-5.1 %)
+check prediction: sign-off's offset sigma 1.40 mV from 40 samples (95 % 1.15 to 1.80 mV), information only
 ```
 
-signoff sim extracts the cell again into its own folder, so the Monte Carlo does not depend on what `build/signoff/comparator_800k` holds. In that run its extracted netlist was identical to the sign-off's, and the Monte Carlo took 1006 s of CPU, about 4.2 s per sample, of which the extraction is about 2 s in all. `--devices` runs only the device part, without the Monte Carlo.
+signoff sim extracts the cell again into its own folder, so the Monte Carlo does not depend on what `build/signoff/comparator_800k` holds. There the Monte Carlo took 525 s of CPU, about 2.2 s per sample with the KLU solver of the offset bench. `--devices` runs only the device part, without the Monte Carlo.
 
 `make gate-step` (after the sign-off) runs `doc/startup/gate_step.tcl` on the sign-off's dynamic runs at tt, ff_hot, ss_cold and sf_cold and writes the held mirror gate's step at every evaluate edge and the first decision after `en` rises to `build/startup/gate_step.md`.
 

@@ -71,7 +71,7 @@ The run at 7fc790f took about 16 min on two cores against the 60 min limit. The 
 
 ## Solver settings
 
-The dynamic, idle and offset benches run ngspice's KLU solver with `rshunt=1e13`, set by `.options` in each deck, and step at most 5 ns. This ngspice build otherwise uses its Sparse solver, and the dynamic and idle benches used to step at most 2 ns. KLU alone needed more Newton iterations and stopped on "timestep too small" with a noise source, so `rshunt` always goes with it.
+The dynamic, idle and offset benches run ngspice's KLU solver with `rshunt=1e13`, set by `.options` in each deck. This ngspice build otherwise uses its Sparse solver. KLU alone needed more Newton iterations and stopped on "timestep too small" with a noise source, so `rshunt` always goes with it. The dynamic and idle benches keep their 2 ns step limit and the offset bench its 5 ns. For a while the dynamic and idle benches stepped at most 5 ns, as measured below, but on the sized cell of this release that read 0.7 % less energy than finer steps at ff_hot (199.4 fJ against 200.8 fJ at 2 ns, 201.2 fJ at 1 ns and 201.1 fJ at 0.5 ns, at 0.8 of the bias, copies of the sign-off's run here), right at the limit, and on the schematic it took the last 1 mV decision at ff_hot and 1.2 of the bias the wrong way with either solver.
 
 We set the options in the three transient decks and not in the configuration's `[spice] options`, because those apply to every simulation, the powerdown bench included. `rshunt` puts 1e13 ohm from every node to ground, and on the powerdown deck at tt it raised `idd_na` from 0.0204 nA to 0.0327 nA and moved `ibias_pin_v` from 0.21 mV to 0.12 mV. The powerdown deck is unchanged, so its figures are still judged on the Sparse solver without `rshunt`. A deck also carries its options into every other run of it, such as the stand-in tests and the prediction check's offset samples.
 
@@ -87,7 +87,7 @@ Each figure is the CPU time (user plus system) of one ngspice process on the ext
 | offset, tt, sample 1 (5 ns in all columns) | 5.0 s, 4.4 s | 3.0 s, 1.9 s | as KLU and rshunt |
 | powerdown, tt, operating point | 0.5 s, 0.3 s | 0.6 s, 0.5 s | no transient |
 
-At about 3.4 s for a dynamic or idle run and 2 s for an offset sample, the 22 dynamic and idle runs and the 40 offset samples fit the 2 min and 1.5 min of the architecture's budget.
+At about 7 s for a dynamic or idle run with KLU and 2 ns, the 22 dynamic and idle runs take about 2.6 min of CPU, over the 2 min of the architecture's budget, and the 40 offset samples at about 2 s fit its 1.5 min.
 
 ### Step limit
 
@@ -105,50 +105,50 @@ The 5 ns limit reads decision time up to 0.5 ns and energy up to 0.2 % off the f
 
 ### Old decks against new
 
-`doc/solver/compare.tcl` runs `signoff sim` on the decks of an older commit (7c5f2d8 by default) and on the current decks, and fails when a run fails or a figure is missing. The corners of the dynamic and offset runs are its arguments (tt and sf_cold by default). The table below is its output for `taskset -c 3,4 tclsh doc/solver/compare.tcl tt sf_cold ff_hot` at 1714baf, where ff_hot is the corner of the highest energy. The idle bench runs at its own corners, sf_hot and ff_hot.
+`doc/solver/compare.tcl` runs `signoff sim` on the decks of an older commit (7c5f2d8 by default, Sparse with the 2 ns and 5 ns limits) and on the current decks, and fails when a run fails or a figure is missing. The corners of the dynamic and offset runs are its arguments (tt and sf_cold by default). The table below is its output for `taskset -c 4,5 tclsh doc/solver/compare.tcl tt sf_cold ff_hot` here at bbc662e, whose decks and design are the ones committed, on the sized cell of this release. ff_hot is the corner of the highest energy, and the idle bench runs at its own corners, sf_hot and ff_hot.
 
 | Bench | Point | Figure | Old | New | New - old |
 |---|---|---|---|---|---|
-| dynamic | tt ibias_scale=0.8 | tdec_ns | 66.085 ns | 66.068 ns | -0.017 ns (-0.03 %) |
-| dynamic | tt ibias_scale=0.8 | energy_fj | 157.55 fJ | 157.28 fJ | -0.28 fJ (-0.18 %) |
-| dynamic | tt ibias_scale=1.2 | tdec_ns | 55.794 ns | 56.013 ns | +0.219 ns (+0.39 %) |
-| dynamic | tt ibias_scale=1.2 | energy_fj | 167.93 fJ | 167.81 fJ | -0.12 fJ (-0.07 %) |
-| dynamic | sf_cold ibias_scale=0.8 | tdec_ns | 97.760 ns | 97.470 ns | -0.289 ns (-0.30 %) |
-| dynamic | sf_cold ibias_scale=0.8 | energy_fj | 139.71 fJ | 139.83 fJ | +0.12 fJ (+0.09 %) |
-| dynamic | sf_cold ibias_scale=1.2 | tdec_ns | 83.216 ns | 83.031 ns | -0.185 ns (-0.22 %) |
-| dynamic | sf_cold ibias_scale=1.2 | energy_fj | 149.79 fJ | 149.87 fJ | +0.08 fJ (+0.05 %) |
-| dynamic | ff_hot ibias_scale=0.8 | tdec_ns | 58.710 ns | 58.706 ns | -0.004 ns (-0.01 %) |
-| dynamic | ff_hot ibias_scale=0.8 | energy_fj | 217.41 fJ | 217.11 fJ | -0.30 fJ (-0.14 %) |
-| dynamic | ff_hot ibias_scale=1.2 | tdec_ns | 47.166 ns | 47.279 ns | +0.112 ns (+0.24 %) |
-| dynamic | ff_hot ibias_scale=1.2 | energy_fj | 221.16 fJ | 220.77 fJ | -0.39 fJ (-0.18 %) |
-| idle | sf_hot ibias_scale=0.8 | tdec_ns | 81.659 ns | 81.996 ns | +0.337 ns (+0.41 %) |
-| idle | sf_hot ibias_scale=1.2 | tdec_ns | 65.719 ns | 65.803 ns | +0.084 ns (+0.13 %) |
-| idle | ff_hot ibias_scale=0.8 | tdec_ns | 70.258 ns | 70.288 ns | +0.030 ns (+0.04 %) |
-| idle | ff_hot ibias_scale=1.2 | tdec_ns | 54.995 ns | 55.215 ns | +0.220 ns (+0.40 %) |
-| offset | tt | vos_mv | -0.0500 mV | -0.0500 mV | +0.0000 mV |
-| offset | sf_cold | vos_mv | -0.0468 mV | -0.0468 mV | -0.0000 mV |
-| offset | ff_hot | vos_mv | -0.0469 mV | -0.0469 mV | -0.0000 mV |
-| offset | tt sample 1 | vos_mv | 0.4500 mV | 0.4500 mV | -0.0000 mV |
-| offset | tt sample 2 | vos_mv | 0.6500 mV | 0.6500 mV | -0.0000 mV |
-| offset | tt sample 3 | vos_mv | 0.1500 mV | 0.1510 mV | +0.0010 mV |
-| offset | tt sample 4 | vos_mv | -0.3500 mV | -0.3500 mV | +0.0000 mV |
-| offset | tt sample 5 | vos_mv | -0.5500 mV | -0.5500 mV | +0.0000 mV |
-| offset | tt sample 6 | vos_mv | 0.5474 mV | 0.5472 mV | -0.0002 mV |
-| offset | tt sample 7 | vos_mv | -0.0500 mV | -0.0500 mV | +0.0000 mV |
-| offset | tt sample 8 | vos_mv | -0.4500 mV | -0.4500 mV | +0.0000 mV |
-| offset | tt sample 9 | vos_mv | 0.2500 mV | 0.2500 mV | -0.0000 mV |
-| offset | tt sample 10 | vos_mv | 0.0500 mV | 0.0500 mV | -0.0000 mV |
+| dynamic | tt ibias_scale=0.8 | tdec_ns | 57.801 ns | 57.807 ns | +0.006 ns (+0.01 %) |
+| dynamic | tt ibias_scale=0.8 | energy_fj | 142.02 fJ | 142.04 fJ | +0.02 fJ (+0.01 %) |
+| dynamic | tt ibias_scale=1.2 | tdec_ns | 49.794 ns | 49.797 ns | +0.003 ns (+0.01 %) |
+| dynamic | tt ibias_scale=1.2 | energy_fj | 149.75 fJ | 149.77 fJ | +0.02 fJ (+0.01 %) |
+| dynamic | sf_cold ibias_scale=0.8 | tdec_ns | 79.334 ns | 79.342 ns | +0.009 ns (+0.01 %) |
+| dynamic | sf_cold ibias_scale=0.8 | energy_fj | 127.88 fJ | 127.90 fJ | +0.01 fJ (+0.01 %) |
+| dynamic | sf_cold ibias_scale=1.2 | tdec_ns | 67.628 ns | 67.632 ns | +0.004 ns (+0.01 %) |
+| dynamic | sf_cold ibias_scale=1.2 | energy_fj | 135.86 fJ | 135.86 fJ | -0.00 fJ (-0.00 %) |
+| dynamic | ff_hot ibias_scale=0.8 | tdec_ns | 51.378 ns | 51.384 ns | +0.006 ns (+0.01 %) |
+| dynamic | ff_hot ibias_scale=0.8 | energy_fj | 200.82 fJ | 200.85 fJ | +0.02 fJ (+0.01 %) |
+| dynamic | ff_hot ibias_scale=1.2 | tdec_ns | 41.775 ns | 41.778 ns | +0.002 ns (+0.01 %) |
+| dynamic | ff_hot ibias_scale=1.2 | energy_fj | 200.78 fJ | 200.80 fJ | +0.02 fJ (+0.01 %) |
+| idle | sf_hot ibias_scale=0.8 | tdec_ns | 66.464 ns | 66.509 ns | +0.044 ns (+0.07 %) |
+| idle | sf_hot ibias_scale=1.2 | tdec_ns | 54.058 ns | 54.081 ns | +0.023 ns (+0.04 %) |
+| idle | ff_hot ibias_scale=0.8 | tdec_ns | 60.212 ns | 60.256 ns | +0.044 ns (+0.07 %) |
+| idle | ff_hot ibias_scale=1.2 | tdec_ns | 47.770 ns | 47.793 ns | +0.023 ns (+0.05 %) |
+| offset | tt | vos_mv | -0.1500 mV | -0.1500 mV | +0.0000 mV |
+| offset | sf_cold | vos_mv | -0.1500 mV | -0.1500 mV | +0.0000 mV |
+| offset | ff_hot | vos_mv | -0.1468 mV | -0.1468 mV | -0.0000 mV |
+| offset | tt sample 1 | vos_mv | 1.2500 mV | 1.2511 mV | +0.0011 mV |
+| offset | tt sample 2 | vos_mv | -1.1500 mV | -1.1506 mV | -0.0006 mV |
+| offset | tt sample 3 | vos_mv | -1.2500 mV | -1.2500 mV | +0.0000 mV |
+| offset | tt sample 4 | vos_mv | -1.5471 mV | -1.5495 mV | -0.0024 mV |
+| offset | tt sample 5 | vos_mv | 1.2500 mV | 1.2478 mV | -0.0022 mV |
+| offset | tt sample 6 | vos_mv | 1.5500 mV | 1.5500 mV | -0.0000 mV |
+| offset | tt sample 7 | vos_mv | 0.7500 mV | 0.7519 mV | +0.0019 mV |
+| offset | tt sample 8 | vos_mv | -1.8500 mV | -1.8500 mV | +0.0000 mV |
+| offset | tt sample 9 | vos_mv | -0.1500 mV | -0.1500 mV | +0.0000 mV |
+| offset | tt sample 10 | vos_mv | -1.6500 mV | -1.6483 mV | +0.0017 mV |
 
-The powerdown deck is the same in both, so it was not run.
+The powerdown deck is the same in both, so it was not run. Every figure of the dynamic and idle benches moved by less than 0.1 %, and every offset sample made the same search decisions, the differences being a few microvolts of settling in the search capacitor. The energy at ff_hot reads 200.82 fJ and 200.78 fJ on the old decks as well, so the solver does not decide the energy row. The CPU of each command, user plus system time of the whole `signoff sim` with its extraction:
 
 | signoff sim | ngspice runs | CPU old | CPU new | Old / new |
 |---|---|---|---|---|
-| dynamic --corner tt,sf_cold,ff_hot | 6 | 92.7 s | 24.2 s | 3.82 |
-| idle --corner sf_hot,ff_hot | 4 | 67.1 s | 16.7 s | 4.02 |
-| offset --corner tt,sf_cold,ff_hot --samples 0 | 3 | 15.1 s | 7.6 s | 2.00 |
-| offset --corner tt --samples 10 | 10 | 44.0 s | 21.9 s | 2.01 |
+| dynamic --corner tt,sf_cold,ff_hot | 6 | 96.0 s | 41.8 s | 2.30 |
+| idle --corner sf_hot,ff_hot | 4 | 62.8 s | 29.5 s | 2.13 |
+| offset --corner tt,sf_cold,ff_hot --samples 0 | 3 | 14.2 s | 7.7 s | 1.85 |
+| offset --corner tt --samples 10 | 10 | 44.3 s | 19.8 s | 2.24 |
 
-The CPU of a command is user plus system time of the whole `signoff sim`, extraction included. Every offset sample made the same search decisions, and the differences in the table are a few microvolts of settling in the search capacitor.
+An earlier run of the script on the cell sized at 7c5f2d8, with the 5 ns limit in the dynamic and idle decks, moved decision time by up to 0.41 % and energy by up to 0.18 % at these points.
 
 ### Sign-off
 
