@@ -149,6 +149,22 @@ proc size_test::winner {labelled} {
     dict get [kowcompsizer::size::best $candidates] label
 }
 
+# What the sizer says, caught from its messages
+proc size_test::said {script} {
+    rename ::kowcompsizer::size::say ::size_test::kept_say
+    proc ::kowcompsizer::size::say {message} {
+        lappend ::size_test::lines $message
+    }
+    set ::size_test::lines {}
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::kowcompsizer::size::say {}
+        rename ::size_test::kept_say ::kowcompsizer::size::say
+    }
+    return $::size_test::lines
+}
+
 # Refused specs
 
 test size.missing-key {a spec without the wiring budget fails, naming the key} -body {
@@ -249,6 +265,34 @@ test size.rank-none-kept {when no candidate keeps every limit the closest wins a
     }
 } -result {offset offset {decision_time 1.100 at tt, 0.8 of the bias, energy 1.025 at tt, 0.8 of the bias}}
 
+test size.budget-spent {once the budget of candidates is spent, no more are predicted and the sizer says so} -body {
+    set kept [list $kowcompsizer::size::spent $kowcompsizer::size::budget $kowcompsizer::size::evaluated]
+    set kowcompsizer::size::budget 5
+    set kowcompsizer::size::spent 5
+    set kowcompsizer::size::evaluated {}
+    try {
+        set lines [size_test::said {
+            set got [kowcompsizer::size::evaluate {{cell a} {cell b}} {first second}]
+        }]
+        list [llength $got] $kowcompsizer::size::spent $lines
+    } finally {
+        lassign $kept kowcompsizer::size::spent kowcompsizer::size::budget kowcompsizer::size::evaluated
+    }
+} -result {0 5 {{  budget: 2 candidates asked for, 0 of the 5 left}}}
+
+foreach order {first second} {
+    test size.undrawn-$order "a candidate that the layout script cannot draw is never chosen ($order first)" -body {
+        size_test::without_allowances {
+            set lean [size_test::prediction {tt {100e-9 150e-15}}]
+            set heavy [size_test::prediction {tt {100e-9 190e-15}}]
+            set undrawn [dict create label nor drawn 0 score [kowcompsizer::size::score $lean 1000]]
+            set drawn [dict create label latch drawn 1 score [kowcompsizer::size::score $heavy 1000]]
+            set candidates [expr {$order eq "first" ? [list $undrawn $drawn] : [list $drawn $undrawn]}]
+            dict get [kowcompsizer::size::best $candidates] label
+        }
+    } -result latch
+}
+
 # Review row T5: the offset rows with the spread of the sign-off's 40
 # samples. The sigma row allows sigma' up to 2.0 mV / 1.3592 and the total
 # row up to (6.0 mV - systematic) / (3 x 1.3592 + 3.0902 / sqrt(40)).
@@ -344,22 +388,6 @@ test size.pair-floor {the offset rows need 35.0 um2 of pair, the offset target 3
             [format %.1f [dict get $floor target_um2]]
     }
 } -result {1.3046 35.0 30.4}
-
-# What the feasibility stage says, caught from the sizer's messages
-proc size_test::said {script} {
-    rename ::kowcompsizer::size::say ::size_test::kept_say
-    proc ::kowcompsizer::size::say {message} {
-        lappend ::size_test::lines $message
-    }
-    set ::size_test::lines {}
-    try {
-        uplevel 1 $script
-    } finally {
-        rename ::kowcompsizer::size::say {}
-        rename ::size_test::kept_say ::kowcompsizer::size::say
-    }
-    return $::size_test::lines
-}
 
 test size.feasibility-binds {the feasibility stage prints the curve and names the limits and targets that bind} -body {
     size_test::without_allowances {
