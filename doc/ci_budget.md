@@ -4,6 +4,32 @@ A CI run must finish within 60 minutes on two cores. Loading the kit's models is
 
 ## Whole run on two cores
 
+`.ci/run` was run in fresh clones with `../shared` beside them and an empty HOME, pinned to two cores, once before the solver change and the new ranking (commit 7c5f2d8) and once after them (commit be39918):
+
+```
+git clone -q main ci-after && cd ci-after
+HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run
+```
+
+Other jobs used the other six cores during both runs. The times of the parts are read from the modification times of the files and folders that each run left in `build/`.
+
+| Part | 7c5f2d8 (Sparse, old ranking) | be39918 (KLU, graded ranking) |
+|---|---|---|
+| apt-get, `make lut`, figures, plots | about 2.3 min | about 2.3 min |
+| our tests (the sizer's test sizes a narrowed spec twice) | about 6.5 min | about 6.1 min |
+| `make size` | about 7.6 min (89 predictions) | 7 min 48 s (98 predictions and 3 finalists at every corner) |
+| views and layout | a few seconds | a few seconds |
+| sign-off | 9 min 49 s | 6 min 47 s (spec rows 142 s, faults 264 s) |
+| `make check` | 57 s, no Monte Carlo of its own | 5 min 25 s, with its 240 offset samples |
+| `make gate-step`, `make energy-study` | 50 s | 37 s |
+| whole run, wall time | 27 min 55 s | 29 min 6 s |
+| whole run, CPU (user and system) | 48.5 min | 50.1 min |
+| result | 710 passed, 0 failed | 799 passed, 0 failed |
+
+The prediction check's Monte Carlo took 514 s of CPU for its 240 samples (about 2.1 s a sample with the offset bench's KLU solver) and about 4.5 min of wall time on the two cores, and the whole check 603 s of CPU. The sign-off on its 71 spec runs and four faults took about 3 min less than before, which pays for most of the Monte Carlo. `make` alone, on a fresh clone of be39918 with an empty HOME and six cores (`HOME=$(mktemp -d) make JOBS=6`), exited 0 in 9 min 52 s.
+
+## Earlier runs
+
 `.ci/run` was run in a fresh clone of commit f988acf, with an empty HOME, pinned to two cores (`taskset -c 0,1`, with `/usr/bin/time -v`), while another CI run of the same commit used the other six cores. It passed (`710 passed, 0 failed`, sign-off verdict OPEN with only pending rows open) in 29 min 43 s of wall time and 51.8 min of CPU (49.5 min user, 2.3 min system). The times of its parts are read from the modification times of the files and folders that the run left in `build/`.
 
 | Part | Wall time on two cores at f988acf |
@@ -151,6 +177,8 @@ The powerdown deck is the same in both, so it was not run. Every figure of the d
 An earlier run of the script on the cell sized at 7c5f2d8, with the 5 ns limit in the dynamic and idle decks, moved decision time by up to 0.41 % and energy by up to 0.18 % at these points.
 
 ### Sign-off
+
+The runs below were made while the dynamic and idle decks stepped at most 5 ns. Those decks have since gone back to 2 ns with KLU, and the whole-run table at the top gives the sign-off's time with the committed decks.
 
 `signoff run signoff/comparator_800k.toml --only spec -j 2`, pinned with `taskset -c 3,4` and timed with `/usr/bin/time -v`, was run on a copy of the configuration pointing at the decks of 7c5f2d8 and on the decks of 5762521, which differ from 1714baf only in a comment. Both runs hold 71 ngspice processes (18 dynamic, 4 idle, 9 powerdown and 40 offset samples).
 
