@@ -65,7 +65,7 @@ The sizer raises each predicted figure by the model's worst error so far against
 | energy | 207.5 fJ against 220.5 fJ on the earlier sized cell at sf_hot, 1.2 of the bias | 1.0627 |
 | powered-down current | 0.66 nA against 0.71 nA on the earlier sized cell, and 0.02 nA to 0.07 nA read where the model gives less | 1.076 and 0.07 nA added |
 
-The offset figure of the sized cell is taken as the pooled 480 samples of the two draws of the same differential circuit, not the one run alone. That one run, 1.481 mV, would put the factor at 1.053. With that factor the sizer trades about 3 % more energy for a 0.2 % lower offset bound and returns a cell that drew 205.8 fJ at ff_hot after extraction (`doc/energy.md`), so the choice matters, and it is written here as the one made.
+The offset figure of the sized cell is taken as the pooled 480 samples of the two draws of the same differential circuit, not the one run alone. That one run, 1.481 mV, would put the factor at 1.053. The sizer was not run with that factor. Adding the 0.25 mV of systematic offset to the total raises the bound by a similar 3 %, and with it the sizer traded about 3 % more energy for a 0.2 % lower offset bound and returned a cell that drew 205.8 fJ at ff_hot after extraction (record 7 of `doc/energy.md`). So the choice matters, and it is written here as the one made.
 
 ## Not in the model yet
 
