@@ -293,6 +293,20 @@ foreach order {first second} {
     } -result latch
 }
 
+test size.ranked {the finalists come in rank order, each record once, and undrawn or unpredicted ones are left out} -body {
+    size_test::without_allowances {
+        set candidates {}
+        foreach {label record energy drawn} {a r1 180e-15 1 b r2 150e-15 0 c r1 170e-15 1 d r3 190e-15 1 e r4 160e-15 1} {
+            set prediction [size_test::prediction [list tt [list 100e-9 $energy]]]
+            lappend candidates [dict create label $label record $record drawn $drawn \
+                score [kowcompsizer::size::score $prediction 1000]]
+        }
+        lappend candidates [dict create label f record r5 drawn 1]
+        list [lmap candidate [kowcompsizer::size::ranked $candidates 3] {dict get $candidate label}] \
+            [lmap candidate [kowcompsizer::size::ranked $candidates 9] {dict get $candidate label}]
+    }
+} -result {{e c d} {e c d}}
+
 # Review row T5: the offset rows with the spread of the sign-off's 40
 # samples. The sigma row allows sigma' up to 2.0 mV / 1.3592 and the total
 # row up to (6.0 mV - systematic) / (3 x 1.3592 + 3.0902 / sqrt(40)).

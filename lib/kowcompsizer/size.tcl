@@ -707,16 +707,15 @@ proc kowcompsizer::size::topologies {spec present} {
 proc kowcompsizer::size::ranked {candidates count} {
     set order {}
     set seen {}
-    set pool [lsearch -all -inline -not [lmap candidate $candidates {
-        expr {[dict exists $candidate score] ? $candidate : ""}
-    }] ""]
-    while {[llength $order] < $count && [llength $pool]} {
+    set pool $candidates
+    while {[llength $order] < $count} {
         set best [best $pool]
-        set index [lsearch -exact $pool $best]
-        set pool [lreplace $pool $index $index]
-        set key [dict get $best record]
-        if {$key ni $seen} {
-            lappend seen $key
+        if {$best eq ""} {
+            break
+        }
+        set pool [lreplace $pool [lsearch -exact $pool $best] [lsearch -exact $pool $best]]
+        if {[dict get $best record] ni $seen} {
+            lappend seen [dict get $best record]
             lappend order $best
         }
     }
