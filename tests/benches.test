@@ -16,7 +16,7 @@ namespace eval benches_test {
 
     # Stand-in settings, overridden case by case
     variable clocked {
-        vos 0  delay_p 80e-9  delay_n 80e-9  first_delay 0  win_level 1  lose_level 0
+        vos 0  memory 0  delay_p 80e-9  delay_n 80e-9  first_delay 0  win_level 1  lose_level 0
         supply_current 0  clock_cap 0  clock_resistance 10e3  bias_load 10e6
     }
     variable static {

@@ -3,8 +3,15 @@
 .subckt comparator_800k vdd vss clk en ibias inp inn outp outn
 
 * sample while clk is low, hold while it is high
-bsample held vss i = v(clk) > v(vdd)/2 ? 0 : 1m*(v(held) - (v(inp) - v(inn) - vos))
+bsample held vss i = v(clk) > v(vdd)/2 ? 0 : 1m*(v(held) - (v(inp) - v(inn) - vos + memory*v(last)))
 cheld held vss 1p
+
+* Sign of the last decision, taken while clk is high and held through the
+* reset half, so that memory (V) pulls the next sample towards it. It is held
+* at 0 in the operating point, where the hold has no DC path, and throughout
+* when memory is 0, so that it takes no part in the time step control.
+blast last vss i = memory == 0 || time <= 0 ? 1m*v(last) : (v(clk) > v(vdd)/2 ? 1m*(v(last) - (v(held) > 0 ? 1 : -1)) : 0)
+clast last vss 1p
 
 * The timer charges in proportion to v(clk) along the rising edge, so once the
 * edge is over it reads the time since clk crossed half supply, at 1 V per us.

@@ -4,7 +4,9 @@
 # A, C and fractions of vdd. supply, clock_current and the edge charges are
 # what the sources deliver, so the file holds them negated as ngspice would
 # (a negative supply gives a positive i(vdd)). clock is on, off or a list of
-# the periods, counted from 0, that get a pulse. ripple is {time relative}.
+# the periods, counted from 0, that get a pulse. extra_pulses is a list of
+# {rise fall} times of further clk pulses, which carry no decision and no
+# clock charge. ripple is {time relative}.
 #
 # Every rising clk or en edge delivers its charge as a triangle between 10 %
 # and 90 % of the edge, and every falling edge takes the same charge back.
@@ -12,14 +14,16 @@ namespace eval dynamic_waveform {
     variable defaults {
         vdd 1.2  period 1.25e-6  edge 2e-9  step 10e-9  tail 20e-9  end {}
         conversions 2  en_start high  clock on  clock_delay 0
-        decisions {}  warmup 100e-9
+        decisions {}  warmup 100e-9  conversion_decisions {}  extra_pulses {}
         supply 1e-6  reference 0  clock_charge 0  enable_charge 0  clock_current 0
         ripple {}
         columns {time v(clk) v(en) v(outp) v(outn) v(vid) v(vdd) i(vdd) i(vclk) i(ven) i(vmeter) v(ibias)}
     }
 
     # decisions holds one entry for each compare period of the last
-    # conversion, and earlier conversions use warmup. An entry is a bare tdec
+    # conversion, and earlier conversions use warmup. conversion_decisions
+    # maps a conversion, counted from 1, to a list like decisions, which is
+    # used there instead. An entry is a bare tdec
     # (from clk rising through vdd/2 to the output crossing it) or a dict over
     # these. vid defaults to +1 mV and -1 mV in turn, and rises is winner,
     # loser, both or none. ramp is the time of a full 0 to vdd edge centred on
@@ -67,7 +71,7 @@ proc dynamic_waveform::write {path {description {}}} {
         if {$p % 9 == 0} {
             set value 0.0
         } else {
-            set entry [decision_entry $p $periods $decisions $warmup]
+            set entry [decision_entry $p $periods $decisions $warmup $conversion_decisions]
             set value [expr {[dict exists $entry vid] ? [dict get $entry vid] : ($compare % 2 ? -1e-3 : 1e-3)}]
             incr compare
             if {$pulsed} {
@@ -76,6 +80,13 @@ proc dynamic_waveform::write {path {description {}}} {
         }
         lappend vid $start $previous_vid [expr {$start + $edge}] $value
         set previous_vid $value
+    }
+    if {[llength $extra_pulses]} {
+        foreach pulse $extra_pulses {
+            lassign $pulse rise fall
+            lappend clk $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0
+        }
+        set clk [lsort -real -stride 2 -index 0 $clk]
     }
 
     # en
@@ -143,10 +154,13 @@ proc dynamic_waveform::write {path {description {}}} {
     close $channel
 }
 
-proc dynamic_waveform::decision_entry {p periods decisions warmup} {
+proc dynamic_waveform::decision_entry {p periods decisions warmup conversion_decisions} {
     variable decision_defaults
     set entry $warmup
-    if {$p > $periods - 9} {
+    set conversion [expr {$p / 9 + 1}]
+    if {[dict exists $conversion_decisions $conversion]} {
+        set entry [lindex [dict get $conversion_decisions $conversion] [expr {$p % 9 - 1}]]
+    } elseif {$p > $periods - 9} {
         set entry [lindex $decisions [expr {$p - ($periods - 9) - 1}]]
     }
     if {[llength $entry] == 1} {
