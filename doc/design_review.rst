@@ -33,7 +33,7 @@ Findings of the first review
    * - 4
      - The lvt pfets at 0.35 um leak hundreds of nA at the hot fast corners, so a leaking reset pfet held an integration node up and the latch did not decide.
      - high
-     - Every reset and latch pfet is 1 um long, and the integration nodes have no reset pfet. Each latch node then leaks at most 11.9 nA at fs_hot, inside a tenth of half the tail current (``doc/first_cut.md``).
+     - Every reset and latch pfet is 1 um long, and the integration nodes have no reset pfet. Each latch node then leaks at most 11.9 nA at fs_hot, inside a tenth of half the tail current (``doc/first_cut.md``). The sized cell's equaliser between the integration nodes is off with its gate at vdd whenever they can differ.
      - Decisions at ff_hot and fs_hot in the dynamic bench (sign-off run). The sizer test at the leakage constraint's edge comes with the sizer.
    * - 5
      - The wrong-L-column fault could not fail the prediction check, because the compared figures moved by less than its 30 % bar.
@@ -140,7 +140,7 @@ Review of the energy and budget changes
 Review of the sized comparator
 ------------------------------
 
-The latch-node cut and the clock gated by the controller change the architecture, so the sized cell was reviewed once by a reviewer who had no part in it and got only the specification and the changed netlist, and was asked to break it with concrete cases. The reviewer ran about 200 schematic simulations at a candidate of the sizes (bias 5 nA and 6 nA). Its decks stayed in a scratch folder and are not in the repository, so the figures below name the review runs only where no run of the project covers the case.
+The latch-node cut and the clock gated by the controller change the architecture, so the sized cell was reviewed once by a reviewer who had no part in it and got only the specification and the changed netlist, and was asked to break it with concrete cases. The reviewer ran about 200 schematic simulations at a candidate of the sizes (bias 5 nA and 6 nA). Its decks stayed in a scratch folder and are not in the repository, so the figures below name the review runs only where no run of the project covers the case. Row S10 was found later, in the residue sequences of the ADC, and its fix was reviewed the same way.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ The latch-node cut and the clock gated by the controller change the architecture
    * - S6
      - The winning output leaves 0.9 vdd 2.6 ns after ``clk`` falls at ff_hot (2.7 ns at fs_hot), against 3.3 ns in the first cut.
      - low
-     - The port table gives 2.5 ns as the output's hold after ``clk`` falls, for the controller's capture path.
+     - The port table gives 2.0 ns as the output's hold after ``clk`` falls, for the controller's capture path, because the review of row S10 found 2.05 ns at ff_cold with a 0.7 V common mode.
      - The controller issue.
    * - S7
      - 1 fF on ``dip`` alone gives 0.94 mV of offset at tt and 1.16 mV at ff_hot, and the 0.1 fF rule covered only ``lp`` and ``ln``.
@@ -196,8 +196,13 @@ The latch-node cut and the clock gated by the controller change the architecture
      - low
      - None. The bench runs with 2 ns edges, and 10 ns and 20 ns edges changed the decision time by 0.6 ns to 3.4 ns and the energy not at all in the review runs.
      - None in the repository.
+   * - S10
+     - After a large decision, the next half-LSB residue of the other sign was decided wrongly: the latch nfets alone left the integration nodes 350 mV apart.
+     - high
+     - The equaliser, a pfet on ``clk``, joins them through reset.
+     - Sign-off run, ``residue_decisions``.
 
-The reviewer found sound: the hold of the decision until ``clk`` falls at ff_hot, fs_hot and sf_hot (winner at or above 1.245 V, loser at or below 32 uV), the powered-down current at every corner (0.017 nA to 3.31 nA), the offset without mismatch (under 0.2 uV from a 3 uV search at every corner, no hysteresis), 0.1 fF on one latch node (56 uV to 100 uV, 0.5 fF gave up to 488 uV), the first decision after one period and after 98.75 us idle at ff_hot, sf_hot and ss_cold, inputs down to 1 nV, 10 ns and 20 ns ``clk`` edges, and kickback unchanged from the first cut (9.9 mV to 11.9 mV onto 500 fF, against the 1 mV stretch row).
+The reviewer found sound: the hold of the decision until ``clk`` falls at ff_hot, fs_hot and sf_hot (winner at or above 1.245 V, loser at or below 32 uV), the powered-down current at every corner (0.017 nA to 3.31 nA), the offset without mismatch (under 0.2 uV from a 3 uV search at every corner), 0.1 fF on one latch node (56 uV to 100 uV, 0.5 fF gave up to 488 uV), the first decision after one period and after 98.75 us idle at ff_hot, sf_hot and ss_cold, inputs down to 1 nV, 10 ns and 20 ns ``clk`` edges, and kickback unchanged from the first cut (9.9 mV to 11.9 mV onto 500 fF, against the 1 mV stretch row).
 
 Review of the ranking, the offset check and the simulation budget
 -----------------------------------------------------------------

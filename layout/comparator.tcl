@@ -314,11 +314,14 @@ set unit_gap 0.3
 # The latch nfets take dip and din at -lane and lane. The lane is pushed
 # out when the clock switch between them is wide, when the gate tracks of
 # the cut devices would reach the latch drains, or when a long latch pfet
-# would reach the axis.
+# would reach the axis or crowd the equalizer between the latch pfets. The
+# inner column of a latch pfet must stand half the equalizer's diffusion,
+# the 0.27 um diffusion spacing and 0.145 um from the axis.
 set cut_pitch [expr {[size switch_cut l] + 0.29}]
+set equalize_room [expr {[diffusion_length equalize] / 2.0 + 0.27 + 0.145}]
 set lane [on_grid [expr {max(1.0, [size switch_clk w] / 2.0 + 0.75, \
     1.5 * $cut_pitch + 0.9 - 2 * [offset_of latch_n], \
-    0.6 + 2 * [offset_of latch_p] - 2 * [offset_of latch_n])}]]
+    max(0.6, $equalize_room) + 2 * [offset_of latch_p] - 2 * [offset_of latch_n])}]]
 set centre_gap [on_grid [expr {max(2.9, 2 * $lane + 0.9)}]]
 if {[offset_of latch_n] < 0.35} {
     error "layout/comparator.tcl needs latch_n of L 0.41 um or more, so that the latch drain clears the gate vias beside it"
@@ -616,7 +619,8 @@ set out_line [on_grid [expr {max($out_x, $buffer_gate + 0.35)}]]
 # Rows from the latch nfets up to the n-well. The clock switch sits on the
 # axis between the latch nfets, the crossing of the latch nodes over them,
 # and the cut devices and buffer nfets in one row between the crossing and
-# the well.
+# the well. The equalizer sits in the pfet row on the axis, with its gate
+# contact on top.
 set y_latch [on_grid [expr {$y_gate_upper + max(1.5, 1.245 + [size switch_clk l] / 2.0, 0.85 + [size latch_n w] / 2.0)}]]
 set y_clock [expr {$y_latch - 0.3}]
 set y_latch_top [expr {$y_latch + [size latch_n w] / 2.0 + 0.275}]
@@ -632,10 +636,11 @@ set y_buffer [expr {$y_cut_gate - 0.275 - [size buffer_n w] / 2.0}]
 set y_cut_track [expr {$y_cut_gate + 0.5}]
 set y_well [on_grid [expr {max($y_cut + $cut_w / 2.0 + 0.34, $y_cut_gate + 0.1)}]]
 set y_ntap_south [expr {$y_well + 0.18}]
-set pfet_w [expr {max([size latch_p w], [size reset w], [size buffer_p w])}]
+set pfet_w [expr {max([size latch_p w], [size reset w], [size buffer_p w], [size equalize w])}]
 set y_pfet [on_grid [expr {max($y_well + 1.25, $y_cut_track + 0.72) + $pfet_w / 2.0}]]
 set y_reset [expr {$y_pfet + [size reset w] / 2.0 + 0.32}]
-set y_ntap_north [on_grid [expr {max($y_reset + 0.35, $y_pfet + $pfet_w / 2.0 + 0.3)}]]
+set y_equalize_gate [expr {$y_pfet + [size equalize w] / 2.0 + 0.32}]
+set y_ntap_north [on_grid [expr {max($y_reset + 0.35, $y_equalize_gate + 0.35, $y_pfet + $pfet_w / 2.0 + 0.3)}]]
 set ntap_top [expr {$y_ntap_north + $tap}]
 set y_well_top [expr {$ntap_top + 0.18}]
 set y_ptap_north [on_grid [expr {$y_well_top + 0.3}]]
@@ -811,7 +816,7 @@ mcon $x $y_clock h
 via1 $x $y_clock h h
 hwire m2 $y_clock 0 $x
 via2 0 $y_clock
-vwire m3 0 $y_clock $y_reset
+vwire m3 0 $y_clock [expr {max($y_reset, $y_equalize_gate)}]
 hwire m3 $y_reset -$reset_gate $reset_gate
 foreach side {-1 1} {
     set x [expr {$side * $reset_gate}]
@@ -850,6 +855,44 @@ via3 0 $y_mirror_gap pad pad
 via2 0 $y_mirror_gap pad
 via1 0 $y_mirror_gap h h
 mcon 0 $y_mirror_gap h
+
+# Equalizer
+# On the axis between the latch pfets, in their well, so that its gate
+# contact lands on the clk line where it turns to the reset gates. dip and
+# din climb from the latch sources on met4, step out past the tail_b strap
+# and come in again beside the clk line, where they drop to met2. The met3
+# pads of the drops stay 0.3 um clear of the clk line and of the via stack
+# on the gate. The met4 and met2 of each drop are filled out to the pass
+# and to the column, because a longer equalizer leaves notches under the
+# spacing rules between the pads and the wires.
+device xequalize 0 $y_pfet {topc 1 botc 0}
+mcon 0 $y_equalize_gate h
+via1 0 $y_equalize_gate h v
+via2 0 $y_equalize_gate
+
+set pass_x [expr {max($lane, $strap_x + 0.7)}]
+set y_pass [expr {$y_strap - 0.7}]
+set drop_x [on_grid [expr {max(0.74, [column xequalize 1])}]]
+set y_drop [on_grid [expr {min($y_pfet, $y_reset - 0.7)}]]
+foreach side {-1 1} {
+    set x [expr {$side * $lane}]
+    set y [expr {$y_latch - $source_drop}]
+    via3 $x $y
+    vwire m4 $x $y $y_pass
+    hwire m4 $y_pass $x [expr {$side * $pass_x}]
+    vwire m4 [expr {$side * $pass_x}] $y_pass $y_drop
+    rect m4 [expr {$side * ($drop_x - 0.25)}] [expr {$y_drop - 0.25}] \
+        [expr {$side * ($pass_x + 0.15)}] [expr {$y_drop + 0.25}]
+
+    set x [expr {$side * $drop_x}]
+    via3 $x $y_drop pad pad
+    via2 $x $y_drop pad
+    set column [column xequalize [outer_index $side]]
+    mcon $column $y_pfet v
+    via1 $column $y_pfet v v
+    rect m2 [expr {$column - $side * 0.13}] [expr {$y_drop - 0.19}] \
+        [expr {$x + $side * 0.14}] [expr {$y_pfet + 0.18}]
+}
 
 # tail_s reaches the tail enable switch along the lower comb
 column_to xsw_tail_en 0 $y_comb_lower

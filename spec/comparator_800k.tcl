@@ -44,19 +44,19 @@ targets {
 # the sizer returned with the earlier budget (sign-off pex, run here on
 # 2026-12-24), rounded up to the larger of each pair of nets
 wiring {
-    dip    5.77e-15
-    din    5.77e-15
-    lp     5.88e-15
-    ln     5.88e-15
+    dip    7.24e-15
+    din    7.24e-15
+    lp     6.44e-15
+    ln     6.44e-15
     tail   4.02e-15
-    tail_a 0.65e-15
+    tail_a 0.66e-15
     cut_p  0.10e-15
     cut_n  0.10e-15
-    tail_b 13.34e-15
-    tail_s 13.53e-15
-    outp   0.55e-15
-    outn   0.55e-15
-    clk    3.39e-15
+    tail_b 13.64e-15
+    tail_s 13.52e-15
+    outp   0.60e-15
+    outn   0.60e-15
+    clk    3.99e-15
     en     1.89e-15
     ibias  24.73e-15
 }

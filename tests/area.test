@@ -62,9 +62,9 @@ proc area_test::message {args} {
 # Each record was written out with `kowcompsizer views --record` and drawn
 # with `make layout` in a copy of the tree, with Magic 8.3.629 and the
 # layout/comparator.tcl of the latch cut as committed with this file (md5
-# ddfeeeb6). The figures are the SIZE line of the LEF, which matched the
-# size that the script prints in every run. The sized record was drawn the
-# same way by make layout in the tree.
+# 5c83210d, the one that draws the equalizer). The figures are the size
+# that the script prints, which is the SIZE line of its LEF. The sized
+# record was drawn the same way by make layout in the tree.
 
 test area.test-record "the test record of the latch cut comes out at the drawn size" -body {
     set box [kowcompsizer::area::box $area_test::record]
@@ -94,7 +94,7 @@ test area.drawn "changed records come out at their drawn sizes" -body {
         {latch_n w 2}                               {33.450 x 26.990}
         {latch_n l 2}                               {33.450 x 25.915}
         {latch_p w 1}                               {33.450 x 26.205}
-        {latch_p l 2}                               {34.650 x 25.915}
+        {latch_p l 2}                               {35.210 x 25.915}
         {reset w 1}                                 {33.450 x 26.495}
         {reset l 2}                                 {33.450 x 25.915}
         {buffer_p l 4}                              {33.450 x 25.915}
@@ -105,6 +105,11 @@ test area.drawn "changed records come out at their drawn sizes" -body {
         {switch_clk l 2}                            {33.450 x 26.660}
         {pair l 0.5 mirror_tail nf 2}               {13.190 x 25.915}
         {pair l 0.5 mirror_tail nf 2 buffer_n l 3}  {13.280 x 25.915}
+        {equalize w 1}                              {33.450 x 26.495}
+        {equalize w 4}                              {33.450 x 29.495}
+        {equalize l 1}                              {33.860 x 25.915}
+        {equalize w 4 equalize l 4}                 {36.860 x 29.495}
+        {equalize w 2 reset w 4}                    {33.450 x 29.495}
     } {
         set predicted [area_test::size [area_test::changed {*}$changes]]
         if {$predicted ne $drawn} {
@@ -142,6 +147,15 @@ test area.label "the vdd label widens a cell only where no metal lies under it" 
     list [area_test::width pair l 0.35 mirror_tail nf 2] [area_test::width pair l 0.46 mirror_tail nf 2] \
         [area_test::width pair l 0.47 mirror_tail nf 2]
 } -result {14.72 14.72 13.19}
+
+# The equalizer needs the inner columns of the latch pfets 0.88 um from
+# the axis at l 0.35 um. The test record has them at 1.0 um, which holds
+# an equalizer of up to l 0.59 um. With latch_p of l 2 um, the equalizer
+# sets the lane.
+test area.equalize_room "a longer equalizer pushes the latch out from the axis, and the pair with it" -body {
+    list [area_test::width equalize l 0.59] [area_test::width equalize l 0.6] \
+        [area_test::width latch_p l 2] [area_test::width latch_p l 2 equalize l 0.5]
+} -result {33.45 33.46 35.21 35.36}
 
 test area.pair_row "the mirror comb or the diode switch sets the lower pair row, in either order" -body {
     list [area_test::height] [area_test::height mirror_diode l 2] [area_test::height mirror_diode w 4]
@@ -268,6 +282,10 @@ test area.fingers "a second finger where the layout draws one fails" -body {
 } -result [list \
     "devices.latch_n.nf is 2, and the layout draws latch_n with one finger" \
     "devices.switch_cut.nf is 2, and the layout draws switch_cut with one finger"]
+
+test area.equalize_fingers "an equalizer of two fingers fails" -body {
+    area_test::message equalize nf 2
+} -result {devices.equalize.nf is 2, and the layout draws equalize with one finger}
 
 test area.mirror_rows "a one-finger mirror fails, because the layout splits it in two rows" -body {
     area_test::message mirror_tail nf 1

@@ -727,7 +727,7 @@ test check.frozen {the copy brings out the inner nets and is renamed, the file i
     set lines [split [dict get $frozen text] \n]
     list [dict get $frozen name] [lindex $lines 0] [lindex $lines end] [llength $lines] \
         [expr {[check_test::read_text $check_test::netlist] eq $before}]
-} -result {comparator_800k_frozen {.subckt comparator_800k_frozen vdd vss clk en ibias inp inn outp outn dip din lp ln tail} {.ends comparator_800k_frozen} 36 1}
+} -result {comparator_800k_frozen {.subckt comparator_800k_frozen vdd vss clk en ibias inp inn outp outn dip din lp ln tail} {.ends comparator_800k_frozen} 37 1}
 
 test check.netlist-missing {a missing netlist fails, naming it} -body {
     check_test::fails {kowcompsizer::check::frozen_cell [file join $check_test::work none.spice] \
@@ -782,6 +782,38 @@ test check.deck-count {the deck expects id and gm of every device and three cell
     list [llength [lindex [kowcompsizer::check::deck $plan /kit/sky130.lib.spice] 1]] \
         [llength [lindex [kowcompsizer::check::deck $plan /kit/sky130.lib.spice $frozen] 1]]
 } -result {8 14}
+
+# The equaliser at the frozen point has dip and din on its ends, at one voltage
+
+proc check_test::with_equaliser {dip din} {
+    set plan [kowcompsizer::check::corner_plan [check_test::prediction] tt]
+    set entry [lindex [dict get $plan points] 0]
+    set point [dict get $entry point]
+    dict set point devices xequalize {group equalize type pfet d dip g clk s din b vdd w 0.42 l 0.35 nf 1 id 0 gm 0}
+    dict set point nodes dip $dip
+    dict set point nodes din $din
+    dict set entry point $point
+    dict set plan points [list $entry]
+    return $plan
+}
+
+test check.idle-left-out {a device with the same voltage on drain and source is left out of the deck} -body {
+    set plan [check_test::with_equaliser 0.9 0.9]
+    lassign [kowcompsizer::check::deck $plan /kit/sky130.lib.spice] text expected
+    list [kowcompsizer::check::idle_devices [dict get [lindex [dict get $plan points] 0] point]] \
+        [regexp {xequalize} $text] [lsort -unique [lmap item $expected {lindex $item 2}]]
+} -result {xequalize 0 {xlatch_pp xpair_p1}}
+
+test check.idle-kept {a device with a microvolt across it stays in the deck} -body {
+    set plan [check_test::with_equaliser 0.9 0.900001]
+    lassign [kowcompsizer::check::deck $plan /kit/sky130.lib.spice] text expected
+    list [kowcompsizer::check::idle_devices [dict get [lindex [dict get $plan points] 0] point]] \
+        [lsort -unique [lmap item $expected {lindex $item 2}]]
+} -result {{} {xequalize xlatch_pp xpair_p1}}
+
+test check.idle-lines {a device left out is named with the count of its points} -body {
+    kowcompsizer::check::left_out_lines {xequalize {{tt 0.8} {tt 1.0}} xother {{ss_cold 1.2}}}
+} -result {{xequalize not compared at 2 points, where the model puts the same voltage on its drain and source} {xother not compared at 1 point, where the model puts the same voltage on its drain and source}}
 
 # Command line
 

@@ -151,6 +151,7 @@ namespace eval energy_study_test {
         {xlatch_pn ln lp vdd_latch vdd_latch}
         {xreset_lp lp rst vdd_reset vdd_reset}
         {xreset_ln ln rst vdd_reset vdd_reset}
+        {xequalize dip rst din vdd_reset}
         {xbuf_pp outp lp vdd_buffers vdd_buffers}
         {xbuf_pn outn ln vdd_buffers vdd_buffers}
         {xnor_p1 nor_m outp vdd_nor vdd_nor}
@@ -167,6 +168,7 @@ namespace eval energy_study_test {
         {xlatch_pn {xlatch_pn ln lp vdd_latch vdd_latch sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1}} \
         {xreset_lp {xreset_lp lp rst vdd_reset vdd_reset sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1}} \
         {xreset_ln {xreset_ln ln rst vdd_reset vdd_reset sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1}} \
+        {xequalize {xequalize dip rst din vdd_reset sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1}} \
         {xbuf_pp {xbuf_pp outp lp vdd_buffers vdd_buffers sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1}} \
         {xbuf_pn {xbuf_pn  outn  ln  vdd_buffers  vdd_buffers  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1}} \
         {xnor_p1 {xnor_p1 nor_m outp vdd_nor vdd_nor sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1}} \
@@ -200,7 +202,7 @@ namespace eval energy_study_test {
     test energy_study.rewrite.continued {a continued line in the cell fails} -body {
         branches::rewrite_netlist [string map {" w=0.42 l=2 nf=1\nxnand_p1" "\n+ w=0.42 l=2 nf=1\nxnand_p1"} \
             [branches::read_text [case cell.spice]]] comparator_800k
-    } -returnCodes error -result {line 18: continued lines are not handled}
+    } -returnCodes error -result {line 19: continued lines are not handled}
 
     # Deck pieces
 

@@ -208,7 +208,7 @@ print(len(corners), sorted(corners["tt"]["points"]), len(corners["tt"]["points"]
 } $path]
     set progress [llength [split [string trim [model_test::read_text $model_test::work/predict.err]] \n]]
     list $status [regexp -all {(?n)^scale } $output] [llength [lindex [regexp -inline {(?n)^scale 1.0.*$} $output] 0]] $parsed $progress
-} -result {0 3 13 {11 ['0.8', '1.0', '1.2'] 27} 11}
+} -result {0 3 13 {11 ['0.8', '1.0', '1.2'] 28} 11}
 
 test model.command-bad-option {an unknown option is a usage error} -body {
     catch {exec [info nameofexecutable] bin/kowcompsizer predict --nokit 1} message options
@@ -357,3 +357,35 @@ test model.kept-cleared {a new cell drops the kept results} -body {
     kowcompsizer::model::load_cell $record
     list [expr {$before > 0}] [array size kowcompsizer::model::results]
 } -result {1 0}
+
+# The equaliser's ends are the integration nodes, further below its n-well
+# than the pfet tables reach. It is looked up at the tables' last body bias,
+# and only it: a latch pfet that far from its body still fails.
+test model.equaliser-body {the equaliser beyond the tables' body bias reads as at the last body bias} -body {
+    set record [kowcompsizer::record::load [file join $model_test::cases latch_controller.json]]
+    set kowcompsizer::model::corner tt
+    kowcompsizer::model::load_cell $record
+    set last [lindex [dict get $kowcompsizer::lut::devices pfet_01v8_lvt vsb] end]
+    set base {vdd 1.2 clk 1.2 dip 0.5 din 0.7}
+    set far [kowcompsizer::model::device xequalize $base]
+    set edge [kowcompsizer::model::device xequalize [dict merge $base \
+        [dict create vdd [expr {0.7 + $last}] clk [expr {0.7 + $last}]]]]
+    list [expr {[dict get $far cgg] == [dict get $edge cgg]}] [expr {[dict get $far cdd] == [dict get $edge cdd]}]
+} -result {1 1}
+
+# The NOR's series pfet of the first cut has its source on nor_m
+test model.equaliser-only {a pfet of another group beyond the tables' body bias still fails} -body {
+    set record [kowcompsizer::record::load $model_test::record]
+    set kowcompsizer::model::corner tt
+    kowcompsizer::model::load_cell $record
+    model_test::fails {kowcompsizer::model::device xnor_p2 {vdd 1.2 nor_m 0.5 outn 0.0 go 0.2}} "*xnor_p2*vsb 0.7 is outside*"
+} -result failed
+
+# Only the latch nfet bounds din, from above, at its body plus the nfet
+# tables' last body bias. The equaliser would have put a floor 0.3 V below vdd.
+test model.equaliser-bounds {the equaliser does not bound the integration nodes} -body {
+    set record [kowcompsizer::record::load [file join $model_test::cases latch_controller.json]]
+    set kowcompsizer::model::corner tt
+    kowcompsizer::model::load_cell $record
+    kowcompsizer::model::table_bounds din {vdd 1.2 clk 1.2 vss 0.0 lp 1.2 ln 1.2 dip 0.5}
+} -result {-Inf 1.0}

@@ -323,7 +323,7 @@ test size.offset-sigma-allowance {the offset sigma row is kept just inside its a
     list [format %.4f [expr {$edge * 1e3}]] \
         [expr {[size_test::offset_ratio offset_sigma [expr {$edge * 0.999}]] < 1.0}] \
         [expr {[size_test::offset_ratio offset_sigma [expr {$edge * 1.001}]] > 1.0}]
-} -result {1.4609 1 1}
+} -result {1.4508 1 1}
 
 test size.offset-total-allowance {the total offset row is kept just inside its allowance and broken just past it} -body {
     set factor [dict get $kowcompsizer::size::allowances offset_sigma factor]
@@ -332,7 +332,7 @@ test size.offset-total-allowance {the total offset row is kept just inside its a
     list [format %.4f [expr {$edge * 1e3}]] \
         [expr {[size_test::offset_ratio offset_total [expr {$edge * 0.999}]] < 1.0}] \
         [expr {[size_test::offset_ratio offset_total [expr {$edge * 1.001}]] > 1.0}]
-} -result {1.3046 1 1}
+} -result {1.2956 1 1}
 
 # The model predicts no systematic offset. Its row carries the allowance
 # (0.25 mV measured without mismatch), the total offset the prediction alone.
@@ -395,13 +395,13 @@ foreach order {first second} {
 
 # Feasibility
 
-test size.pair-floor {the offset rows need 35.0 um2 of pair, the offset target 30.4 um2} -body {
+test size.pair-floor {the offset rows need 35.5 um2 of pair, the offset target 30.4 um2} -body {
     size_test::with_targets {
         set floor [kowcompsizer::size::pair_floor]
         list [format %.4f [expr {[dict get $floor sigma_v] * 1e3}]] [format %.1f [dict get $floor limits_um2]] \
             [format %.1f [dict get $floor target_um2]]
     }
-} -result {1.3046 35.0 30.4}
+} -result {1.2956 35.5 30.4}
 
 test size.feasibility-binds {the feasibility stage prints the curve and names the limits and targets that bind} -body {
     size_test::without_allowances {

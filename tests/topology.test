@@ -111,7 +111,7 @@ test topology.latch-cut-symmetry "each latch node gates one upper and one lower 
     dict map {net places} $gates {lsort $places}
 } -result {lp {lower upper} ln {lower upper}}
 
-test topology.controller-clock "with the controller's clock, clk drives the reset pfets and the clock switch" -body {
+test topology.controller-clock "with the controller's clock, clk drives the reset pfets, the equaliser and the clock switch" -body {
     set gated {}
     foreach {name group type drain gate source body} \
             [kowcompsizer::topology::instances_of {tail_cut latch clock controller}] {
@@ -123,7 +123,7 @@ test topology.controller-clock "with the controller's clock, clk drives the rese
         }
     }
     set gated
-} -result {xsw_clk xreset_lp xreset_ln}
+} -result {xsw_clk xreset_lp xreset_ln xequalize}
 
 test topology.unknown-option "an unknown option value fails, naming it" -body {
     list [catch {kowcompsizer::topology::instances_of {tail_cut nokit clock cell}} message] $message

@@ -204,11 +204,12 @@ proc kowcompsizer::area::outline {sizes} {
     }
     set parts {}
 
-    # columns about the axis
+    # columns about the axis, the latch pfets clear of the equalizer
     set cut_pitch [expr {$L(switch_cut) + 0.29}]
+    set equalize_room [expr {[diffusion_length $L(equalize) 1] / 2.0 + 0.27 + 0.145}]
     set lane [on_grid [expr {max(1.0, $W(switch_clk) / 2.0 + 0.75, \
         1.5 * $cut_pitch + 0.9 - 2 * $OFFSET(latch_n), \
-        0.6 + 2 * $OFFSET(latch_p) - 2 * $OFFSET(latch_n))}]]
+        max(0.6, $equalize_room) + 2 * $OFFSET(latch_p) - 2 * $OFFSET(latch_n))}]]
     set centre_gap [on_grid [expr {max(2.9, 2 * $lane + 0.9)}]]
 
     # pair columns and the ring
@@ -314,10 +315,11 @@ proc kowcompsizer::area::outline {sizes} {
     set y_cut_track [expr {$y_cut_gate + 0.5}]
     set y_well [on_grid [expr {max($y_cut + $cut_w / 2.0 + 0.34, $y_cut_gate + 0.1)}]]
     set y_ntap_south [expr {$y_well + 0.18}]
-    set pfet_w [expr {max($W(latch_p), $W(reset), $W(buffer_p))}]
+    set pfet_w [expr {max($W(latch_p), $W(reset), $W(buffer_p), $W(equalize))}]
     set y_pfet [on_grid [expr {max($y_well + 1.25, $y_cut_track + 0.72) + $pfet_w / 2.0}]]
     set y_reset [expr {$y_pfet + $W(reset) / 2.0 + 0.32}]
-    set y_ntap_north [on_grid [expr {max($y_reset + 0.35, $y_pfet + $pfet_w / 2.0 + 0.3)}]]
+    set y_equalize_gate [expr {$y_pfet + $W(equalize) / 2.0 + 0.32}]
+    set y_ntap_north [on_grid [expr {max($y_reset + 0.35, $y_equalize_gate + 0.35, $y_pfet + $pfet_w / 2.0 + 0.3)}]]
     set ntap_top [expr {$y_ntap_north + $tap}]
     set y_ptap_north [on_grid [expr {$ntap_top + 0.18 + 0.3}]]
     set y_top [expr {$y_ptap_north + $tap}]
@@ -333,6 +335,7 @@ proc kowcompsizer::area::outline {sizes} {
             lappend parts [footprint $kind $W($group) $L($group) 1 [expr {$side * $x}] $y $contacts]
         }
     }
+    lappend parts [footprint p $W(equalize) $L(equalize) 1 0 $y_pfet top]
 
     # cut row and the clock switch on the axis
     foreach x [list [expr {0.4 + $cut_pitch / 2.0}] [expr {0.4 + 1.5 * $cut_pitch}]] {

@@ -403,9 +403,24 @@ proc kowcompsizer::check::frozen_cell {path cell devices} {
 
 # Deck
 
+# Devices of a point with the same predicted voltage at drain and source.
+# They carry no current and have no gm there, so there is nothing to compare
+# (the equaliser between the integration nodes at the symmetric frozen point).
+proc kowcompsizer::check::idle_devices {point} {
+    set nodes [dict get $point nodes]
+    set idle {}
+    dict for {name device} [dict get $point devices] {
+        if {[dict get $nodes [dict get $device d]] == [dict get $nodes [dict get $device s]]} {
+            lappend idle $name
+        }
+    }
+    return $idle
+}
+
 # One corner's deck: every device of every point on its own nodes, and with a
-# frozen cell also the cell at every point. Returns the deck and the expected
-# vectors, each as {vector figure device key predicted}.
+# frozen cell also the cell at every point. Devices with no voltage across them
+# are left out. Returns the deck and the expected vectors, each as
+# {vector figure device key predicted}.
 proc kowcompsizer::check::deck {plan library {frozen ""}} {
     variable tail_device
     variable cell_ports
@@ -425,7 +440,11 @@ proc kowcompsizer::check::deck {plan library {frozen ""}} {
 
         # Devices on their own
         lappend lines "" "* devices at $key of the bias"
+        set idle [idle_devices $point]
         dict for {name device} [dict get $point devices] {
+            if {$name in $idle} {
+                continue
+            }
             set model [model_name [dict get $device type]]
             set instance x${prefix}_$name
             set terminals {}
@@ -1125,6 +1144,16 @@ proc kowcompsizer::check::run {prediction {settings {}}} {
         }
     }
 
+    # Devices left out, by name, with the points where they are idle
+    set left_out [dict create]
+    foreach plan $plans {
+        foreach entry [dict get $plan points] {
+            foreach name [idle_devices [dict get $entry point]] {
+                dict lappend left_out $name "[dict get $plan corner] [dict get $entry key]"
+            }
+        }
+    }
+
     # Part one
     set output [dict get $settings output]
     set progress [dict get $settings progress]
@@ -1161,7 +1190,7 @@ proc kowcompsizer::check::run {prediction {settings {}}} {
     set verdict [expr {[llength $failures] ? "FAIL" : "PASS"}]
     write_report [dict get $settings report] [dict create prediction $prediction settings $settings \
         plans $plans rows $rows failures $failures offset $offset dynamic $dynamic \
-        simulator $simulator verdict $verdict]
+        simulator $simulator verdict $verdict left_out $left_out]
 
     lassign [kowcompsizer::lut::cpu_seconds] own_end children_end
     set text [format "check prediction: %d ngspice runs, %.1f s of CPU (ngspice %.1f s," \
@@ -1173,6 +1202,9 @@ proc kowcompsizer::check::run {prediction {settings {}}} {
             [dict get $offset monte_carlo cpu]]
     }
     puts $progress [format "%s this process with the model %.1f s)" $text [expr {$own_end - $own_start}]]
+    foreach line [left_out_lines $left_out] {
+        puts $output "check prediction: $line"
+    }
     foreach line $failures {
         puts $output "check prediction: $line"
     }
@@ -1185,6 +1217,16 @@ proc kowcompsizer::check::run {prediction {settings {}}} {
     puts $output "check prediction: wrote [dict get $settings report]"
     puts $output "check prediction: $verdict"
     expr {$verdict eq "PASS" ? 0 : 1}
+}
+
+# One line for each device left out, with the count of its points
+proc kowcompsizer::check::left_out_lines {left_out} {
+    set lines {}
+    dict for {name points} $left_out {
+        lappend lines "$name not compared at [llength $points] [expr {[llength $points] == 1 ? "point" : "points"}],\
+            where the model puts the same voltage on its drain and source"
+    }
+    return $lines
 }
 
 # The key of a corner's point at this bias scale
@@ -1236,6 +1278,14 @@ proc kowcompsizer::check::write_report {path data} {
         $bar %, or when the simulated value is exactly zero."
     lappend lines $text ""
     lappend lines "Verdict: **[dict get $data verdict]**, [llength [dict get $data failures]] failures." ""
+    if {[dict exists $data left_out] && [dict size [dict get $data left_out]]} {
+        lappend lines "Not compared, because a device with no voltage across it carries no current\
+            and has no gm:" ""
+        foreach line [left_out_lines [dict get $data left_out]] {
+            lappend lines "- $line"
+        }
+        lappend lines ""
+    }
 
     # Worst of each kind
     set worst [worst $rows]

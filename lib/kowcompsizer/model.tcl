@@ -6,7 +6,7 @@ namespace eval kowcompsizer::model {
     # Energy branches and the pfets that draw from vdd in each
     variable branches {
         buffers      {xbuf_pp xbuf_pn}
-        reset        {xreset_lp xreset_ln}
+        reset        {xreset_lp xreset_ln xequalize}
         clock_gating {xnand_p1 xnand_p2 xrst_p}
         latch        {xlatch_pp xlatch_pn}
         nor          {xnor_p1 xnor_p2}
@@ -52,6 +52,14 @@ namespace eval kowcompsizer::model {
     # The two half stacks of the latch cut are solved as one, which is exact
     # at the symmetric frozen point, so their middle nets are one net here
     variable alias {cut_n cut_p}
+
+    # Groups whose sources sit further from their body than the tables
+    # reach. The equaliser's ends are the integration nodes, up to 1.26 V
+    # below its n-well, and the pfet tables end at 0.3 V of body bias. It is
+    # looked up at the tables' last body bias, which overstates its junction
+    # capacitance a little and its current in the reset, and it does not
+    # bound the solves of the integration nodes.
+    variable unbounded {equalize}
 }
 
 # Branches of a topology that have devices in it, with the bias and the inputs
@@ -151,6 +159,7 @@ proc kowcompsizer::model::device {name nodes} {
     variable corner
     variable memo
     variable results
+    variable unbounded
 
     set device [dict get $cell $name]
     foreach terminal {d g s b} {
@@ -183,6 +192,9 @@ proc kowcompsizer::model::device {name nodes} {
         set vds [expr {$volts(s) - $volts(d)}]
         set vsb [expr {max(0.0, $volts(b) - $volts(s))}]
         set table pfet_01v8_lvt
+    }
+    if {[dict get $device group] in $unbounded} {
+        set vsb [expr {min($vsb, [lindex [dict get $kowcompsizer::lut::devices $table vsb] end])}]
     }
     set finger [dict get $device w]
     set length [dict get $device l]
@@ -336,10 +348,12 @@ proc kowcompsizer::model::above {names net below current nodes ceiling} {
 # every device whose source it is
 proc kowcompsizer::model::table_bounds {net nodes} {
     variable cell
+    variable unbounded
     set lowest -Inf
     set highest Inf
     dict for {name device} $cell {
-        if {[dict get $device s] ne $net || ![dict exists $nodes [dict get $device b]]} {
+        if {[dict get $device s] ne $net || ![dict exists $nodes [dict get $device b]]
+            || [dict get $device group] in $unbounded} {
             continue
         }
         set bulk [dict get $nodes [dict get $device b]]

@@ -46,6 +46,7 @@ namespace eval kowcompsizer::size {
         latch_n         {w 1 l 1 nf 1}
         latch_p         {w 0.42 l 1 nf 1}
         reset           {w 0.42 l 1 nf 1}
+        equalize        {w 0.42 l 0.35 nf 1}
         buffer_n        {w 0.42 l 1 nf 1}
         buffer_p        {w 0.42 l 1 nf 1}
         nor_n           {w 0.42 l 0.35 nf 1}
@@ -83,7 +84,7 @@ namespace eval kowcompsizer::size {
     # figure, as the factor and the addition that take a prediction to the
     # highest simulated value it stood for (latch model notes, Comparisons)
     variable allowances {
-        offset_sigma      {factor 1.0072 add 0}
+        offset_sigma      {factor 1.0142 add 0}
         offset_systematic {factor 1      add 0.25e-3}
         decision_time     {factor 1.455  add 0}
         energy            {factor 1.0627 add 0}

@@ -15,6 +15,7 @@ namespace eval kowcompsizer::topology {
         latch_n         {w l nf}
         latch_p         {w l nf}
         reset           {w l nf}
+        equalize        {w l nf}
         buffer_n        {w l nf}
         buffer_p        {w l nf}
         nor_n           {w l nf}
@@ -38,9 +39,13 @@ namespace eval kowcompsizer::topology {
     variable first_cut {tail_cut nor clock cell}
 
     # Instances of every topology, then those of each option. The gate of the
-    # clock switch and of the reset pfets is written RESET and stands for rst
-    # or clk. The pair lines must match units, which the record check holds
-    # at 4.
+    # clock switch, of the reset pfets and of the equaliser is written RESET
+    # and stands for rst or clk. The pair lines must match units, which the
+    # record check holds at 4. The equaliser joins the two integration nodes
+    # through the reset, so that a decision leaves no difference between
+    # them for the next one: the latch nfets alone precharge them only to
+    # where their current runs into subthreshold, and after a large decision
+    # one node stood some 350 mV above the other at the next evaluate edge.
     variable common {
         xpair_p1        pair            nfet  dip     inp    tail     vss
         xpair_p2        pair            nfet  dip     inp    tail     vss
@@ -62,6 +67,7 @@ namespace eval kowcompsizer::topology {
         xlatch_pn       latch_p         pfet  ln      lp     vdd      vdd
         xreset_lp       reset           pfet  lp      RESET  vdd      vdd
         xreset_ln       reset           pfet  ln      RESET  vdd      vdd
+        xequalize       equalize        pfet  dip     RESET  din      vdd
         xbuf_np         buffer_n        nfet  outp    lp     vss      vss
         xbuf_pp         buffer_p        pfet  outp    lp     vdd      vdd
         xbuf_nn         buffer_n        nfet  outn    ln     vss      vss

@@ -22,6 +22,7 @@ set instances {
     xlatch_pn {group latch_p type pfet d ln g lp s vdd b vdd}
     xreset_lp {group reset type pfet d lp g rst s vdd b vdd}
     xreset_ln {group reset type pfet d ln g rst s vdd b vdd}
+    xequalize {group equalize type pfet d dip g rst s din b vdd}
     xbuf_np {group buffer_n type nfet d outp g lp s vss b vss}
     xbuf_pp {group buffer_p type pfet d outp g lp s vdd b vdd}
     xbuf_nn {group buffer_n type nfet d outn g ln s vss b vss}
@@ -48,6 +49,7 @@ set devices {
     latch_n {w 1 l 1 nf 1}
     latch_p {w 0.42 l 1 nf 1}
     reset {w 0.42 l 1 nf 1}
+    equalize {w 0.42 l 0.35 nf 1}
     buffer_n {w 0.42 l 1 nf 1}
     buffer_p {w 0.42 l 1 nf 1}
     nor_n {w 0.42 l 0.35 nf 1}

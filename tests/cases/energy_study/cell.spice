@@ -9,6 +9,7 @@ xlatch_pp lp ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1
 xlatch_pn ln lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1
 xreset_lp lp rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1
 xreset_ln ln rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1
+xequalize dip rst din vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1
 * buffers
 xbuf_np outp lp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1
 xbuf_pp outp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1

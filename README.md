@@ -47,16 +47,17 @@ The sizer and the comparator it sized are explained in `doc/sizing.md`, the hand
 
 `kowcompsizer predict [--record FILE] [--wiring NETLIST | --wiring-estimate SPEC] [--corners A,B] [--scales X,Y] [--area yes|no] [--out FOLDER]` runs the latch model of `lib/kowcompsizer/model.tcl` on a sizing record, by default at the 11 table corners and at 0.8, 1.0 and 1.2 of the nominal bias. It prints one table per bias scale (figures and energy branches against corners), the powered-down current and the area, with a progress line per corner on stderr, and writes `build/predict/<cell>.json`. `--wiring` adds the capacitance of each net of an extracted netlist, such as the sign-off's `build/signoff/comparator_800k/netlists/comparator_800k.spice`, and `--wiring-estimate` the `wiring` dict of a spec.
 
-`kowcompsizer check prediction [--devices] [--record FILE] [--jobs N]` (`make check`, after the sign-off) simulates what the model predicts. Every device is biased on its own at its predicted terminal voltages and `.op` at every table corner compares its id and gm. The whole cell is held at the frozen integration point and its tail current, tail node and pair VGS are compared. A figure more than 30 % off fails and is named. The check writes `build/check/prediction.md`, which also lists the decision time and energy against the sign-off's dynamic bench, with the extracted wiring, as information.
+`kowcompsizer check prediction [--devices] [--record FILE] [--jobs N]` (`make check`, after the sign-off) simulates what the model predicts. Every device is biased on its own at its predicted terminal voltages and `.op` at every table corner compares its id and gm. The whole cell is held at the frozen integration point and its tail current, tail node and pair VGS are compared. A figure more than 30 % off fails and is named. A device with the same predicted voltage on its drain and source carries no current and has no gm there, so it is left out and listed as not compared (the equaliser between the integration nodes at the frozen point). The check writes `build/check/prediction.md`, which also lists the decision time and energy against the sign-off's dynamic bench, with the extracted wiring, as information.
 
 The offset sigma at tt is judged against a Monte Carlo run of our own, because the sign-off's 40 samples leave about 11 % of relative standard error on a sigma. The check runs `signoff sim signoff/comparator_800k.toml offset --samples 240 --seed 1 --out build/check/offset_mc -j N` (log in `build/check/offset_mc.log`) and reads every sample's `vos_mv` from the run folders under `build/check/offset_mc/spec/offset/`, whose `spec/values.csv` must give the same sigma. With `--seed 1` signoff numbers the samples 10001 to 10240, so they never repeat the sign-off's draw (seeds 1 to 40). The 95 % interval of the sigma comes from the chi-square distribution with n - 1 degrees of freedom, and it must lie within 10 % of the estimate on both sides, which takes at least 234 samples. A smaller count fails the check as too few samples. The check also fails when signoff sim exits non-zero or cannot be started, when a sample is missing, printed no number, logged an ngspice error or ended its search at the end of the bench's range (12.75 mV, a latch that never decided), and when there are fewer or more samples than asked for. The sign-off's 40-sample sigma from `build/signoff/comparator_800k/report.json` is printed beside the result with its own interval, as information only, and a missing or unreadable report is noted without failing anything. `make check` here on the committed record (2026-12-24, after the sign-off, six cores) printed:
 
 ```
-check prediction: offset sigma 1.48 mV from 240 samples (95 % 1.36 to 1.63 mV), predicted 1.41 mV (-5.1 %)
-check prediction: sign-off's offset sigma 1.40 mV from 40 samples (95 % 1.15 to 1.80 mV), information only
+check prediction: xequalize not compared at 33 points, where the model puts the same voltage on its drain and source
+check prediction: offset sigma 1.43 mV from 240 samples (95 % 1.31 to 1.57 mV), predicted 1.41 mV (-1.4 %)
+check prediction: sign-off's offset sigma 1.26 mV from 40 samples (95 % 1.03 to 1.61 mV), information only
 ```
 
-signoff sim extracts the cell again into its own folder, so the Monte Carlo does not depend on what `build/signoff/comparator_800k` holds. There the Monte Carlo took 525 s of CPU, about 2.2 s per sample with the KLU solver of the offset bench. `--devices` runs only the device part, without the Monte Carlo.
+signoff sim extracts the cell again into its own folder, so the Monte Carlo does not depend on what `build/signoff/comparator_800k` holds. There the Monte Carlo took 1035 s of CPU, about 4.3 s per sample with the KLU solver of the offset bench, with other runs sharing the machine (the two-core CI figure is in `doc/ci_budget.md`). `--devices` runs only the device part, without the Monte Carlo.
 
 `make gate-step` (after the sign-off) runs `doc/startup/gate_step.tcl` on the sign-off's dynamic runs at tt, ff_hot, ss_cold and sf_cold and writes the held mirror gate's step at every evaluate edge and the first decision after `en` rises to `build/startup/gate_step.md`.
 

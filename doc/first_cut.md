@@ -6,7 +6,7 @@ The first comparator is sized by hand so that the layout, benches and sign-off c
 
 The latch is a StrongARM with an nfet input pair (`inp` drives integration node `dip`, `inn` drives `din`) and cross-coupled latch devices above it (latch nodes `lp` and `ln`). The tail is a stack of four nfets: the reset switch, the cut switch, the mirror device and the `en` switch at the mirror's source. One inverter per side buffers the latch node (`outp` is the inverse of `lp`), and a NOR of `outp` and `outn` drives the cut switch, so the tail current stops as soon as either output rises. The bias diode has its own `en` switch at its source. While `en` is low both sources are open and the mirror gate, which is the `ibias` pin, keeps its voltage on the gate capacitance of the mirror.
 
-A NAND of `clk` and `en` with an inverter makes `rst`, which is high only while both are high. `rst` drives the two reset pfets on the latch nodes and the top switch of the tail, so the latch stays in reset whenever `en` is low. Without this the latch went on evaluating in the sample period on the charge stored in the tail node. It left the latch nodes between the rails for the whole half period, and the buffers drew crossover current (1.1 pJ in one sample period at fs_hot, in the sign-off run of the first layout at commit 7030304). The integration nodes have no reset pfets of their own. They are precharged through the latch nfets to about a threshold below vdd, which saves their clock load and part of their swing. The offset with 40 samples did not get worse.
+A NAND of `clk` and `en` with an inverter makes `rst`, which is high only while both are high. `rst` drives the two reset pfets on the latch nodes and the top switch of the tail, so the latch stays in reset whenever `en` is low. Without this the latch went on evaluating in the sample period on the charge stored in the tail node. It left the latch nodes between the rails for the whole half period, and the buffers drew crossover current (1.1 pJ in one sample period at fs_hot, in the sign-off run of the first layout at commit 7030304). The integration nodes have no reset pfets to vdd. They are precharged through the latch nfets to about a threshold below vdd, which saves their clock load and part of their swing. The offset with 40 samples did not get worse. The latch nfets alone run into subthreshold within the reset half, though, and after a large decision they left one integration node some 350 mV above the other at the next evaluate edge, so the next small input of the other sign was decided wrongly. The sized cell therefore joins the two nodes through the reset with one small pfet, the equaliser (`doc/sizing.md`).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -87,7 +87,7 @@ Before settling we ran exploratory schematic variants, which are not kept in the
 
 ### Leakage on the latch nodes
 
-An off lvt pfet of 0.42/1 um with 1.26 V across it leaks 1.89 nA at ff_hot and 5.95 nA at fs_hot (`leakage_ff_hot.sp`, `leakage_fs_hot.sp`). The latch node carries two of them (reset and latch pfet), 3.8 nA and 11.9 nA. The integration node has no pfet on it and sees this leakage only through the latch nfet. The design target is a tenth of half the tail current, 417 nA x 0.8 / 20 = 16.7 nA at 0.8 of the bias, so every node is inside it.
+An off lvt pfet of 0.42/1 um with 1.26 V across it leaks 1.89 nA at ff_hot and 5.95 nA at fs_hot (`leakage_ff_hot.sp`, `leakage_fs_hot.sp`). The latch node carries two of them (reset and latch pfet), 3.8 nA and 11.9 nA. The integration node sees this leakage only through the latch nfet. Its one pfet is the sized cell's equaliser to the other integration node, whose gate is at vdd while the nodes can differ, and whose source then sits at most about 0.8 V, so it passes picoamperes. The design target is a tenth of half the tail current, 417 nA x 0.8 / 20 = 16.7 nA at 0.8 of the bias, so every node is inside it.
 
 ### Power-down current
 

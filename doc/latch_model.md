@@ -24,6 +24,8 @@ The frozen integration point has `clk` and `en` high and both inputs at the comm
 
 The end of reset sets the starting levels. The tail node and each integration node go on rising slowly through the pair and the latch nfets, and each is taken to stop where its device's gm times the half period equals the node's capacitance, so that the rest of the half period would move it by less than one n kT/q. At tt and 0.8 of the bias this puts the integration nodes at 0.740 V and the tail at 0.273 V, where a scratch transient of one conversion, not kept in the repository, showed 0.750 V and 0.294 V.
 
+The equaliser joins the integration nodes through the reset, so the model's symmetric start, both nodes at one precharge level, holds after any decision. It enters the model as a device like the others, with its capacitance on `dip`, `din` and `clk`. Its ends sit up to 1.26 V below its n-well, and the pfet tables end at 0.3 V of body bias, so it is looked up at the tables' last body bias and does not bound the solves of the integration nodes. At the frozen point both its ends are at one voltage, so the prediction check leaves it out. The model does not count the kick of the integration nodes above vdd at the `clk` edge, which the equaliser's junctions clamp into its n-well.
+
 ## The hold
 
 Once the winning latch node has fallen, one device of each half stack of the cut has that node's resting level as its gate-source voltage, with the mirror holding its source near vss. At tt that passes well under a nanoampere, but where the nfets are fast and the cell is at 85 C it passes about 9 nA (ff_hot) to 14 nA (sf_hot) per stack at 0.27 V, and it pulls the winning latch node, both integration nodes and the tail further down until `clk` falls. The reset then refills them from that lower level. The model steps this discharge in 5 ns steps over the rest of the evaluate half (`hold_decay`), with the cut device's current from the tables, and reports the level as `hold_level_v` beside the charge-shared `end_level_v`.
@@ -36,17 +38,17 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 
 | Figure | Compared with | Result |
 |---|---|---|
-| id and gm of every device | `.op` of the device alone at its predicted voltages, 11 corners and 3 bias points (`make check`) | within 6.5 % and 5.9 % on the sized cell (the mirror device at sf_cold) |
-| tail current, tail node, pair VGS | `.op` of the whole cell held at the frozen point (`make check`) | within 3.9 %, 2.7 % and 0.6 % |
-| offset sigma | the check's own 240 samples of the extracted cell at tt (seed 1) | 1.407 mV predicted against 1.481 mV (95 % 1.360 to 1.627 mV), -5.1 %. The same cell with the diode's `en` switch at L = 0.35 um, which carries no differential mismatch but draws other samples, gave 1.268 mV (95 % 1.164 to 1.393 mV), and the two draws pooled give 1.378 mV, so the model is 2.1 % high. Earlier sized cell: 1.203 mV against 1.126 mV, +6.8 %. First cut: 1.39 mV against about 1.40 mV pooled over 160 samples of three seeds, -0.7 % |
-| systematic offset | `signoff sim ... offset --samples 0` on the extracted cell at every corner | the model predicts none; the cell reads -0.15 mV at tt and the cold corners and -0.25 mV at the hot ones (the bench's last step is 0.05 mV) |
+| id and gm of every device | `.op` of the device alone at its predicted voltages, 11 corners and 3 bias points (`make check`) | within 7.0 % and 6.3 % on the sized cell (the mirror device at sf_cold). The equaliser has both ends at one voltage there and is not compared |
+| tail current, tail node, pair VGS | `.op` of the whole cell held at the frozen point (`make check`) | within 4.1 %, 2.3 % and 0.5 % |
+| offset sigma | the check's own 240 samples of the extracted cell at tt (seed 1) | 1.411 mV predicted against 1.431 mV (95 % 1.31 to 1.57 mV), -1.4 %. The cell before the equaliser: 1.407 mV against 1.378 mV, pooled over two draws of 240 samples. Earlier sized cell: 1.203 mV against 1.126 mV, +6.8 %. First cut: 1.39 mV against about 1.40 mV pooled over 160 samples of three seeds, -0.7 % |
+| systematic offset | `signoff sim ... offset --samples 0` on the extracted cell at every corner | the model predicts none; the cell reads -0.15 mV at every corner (the bench's last step is 0.05 mV), and the cell before the equaliser read -0.15 mV to -0.25 mV |
 | integration kick | a scratch schematic probe with the 48 um2 pair at ff_hot, not kept in the repository | 0.46 V against 0.51 V; `tests/model.test`, `model.kick-hand`, checks the arithmetic |
 | pair gm/ID in weak inversion | 1/(n kT/q) with n from the table's subthreshold slope (`tests/model.test`, `model.weak-inversion`) | within 3 % |
-| energy per branch | a 0 V meter on each branch of the schematic (`make energy-study`) | within 7 % but the latch pfets at ff_hot, -34 % and -37 % (`doc/energy.md`) |
-| energy, total | the sign-off's dynamic bench at 18 points, with extracted wiring | 1.00 to 1.13 of the bench on the sized cell, 0.941 to 1.052 on the earlier sized cell (`doc/energy.md`) |
+| energy per branch | a 0 V meter on each branch of the schematic (`make energy-study`) | within 12 % but the latch pfets at ff_hot, -35 % and -38 % (`doc/energy.md`) |
+| energy, total | the sign-off's dynamic bench at 18 points, with extracted wiring | 0.98 to 1.10 of the bench on the sized cell, 0.941 to 1.052 on the earlier sized cell (`doc/energy.md`) |
 | one C V^2 term | 10 fF more on `outp`, on `go` and on the controller's `clk` (`tests/model.test`) | 14.4 fJ at 1.2 V, within 3 % |
-| decision time | the sign-off's dynamic bench, as information | 0.69 to 1.38 of the bench on the sized cell, 0.74 to 1.44 on the earlier one |
-| powered-down current | the sign-off's powerdown bench | 3.26 nA against 3.30 nA at fs_hot on the sized cell, 0.66 nA against 0.71 nA at ff_hot on the earlier one |
+| decision time | the sign-off's dynamic bench, as information | 0.70 to 1.34 of the bench on the sized cell, 0.74 to 1.44 on the earlier one |
+| powered-down current | the sign-off's powerdown bench | 1.89 nA against 1.92 nA at fs_hot on the sized cell, 0.66 nA against 0.71 nA at ff_hot on the earlier one |
 | start-up droop | the idle bench on the schematic of a candidate of the earlier sizes, 99 us with `en` low (scratch runs here, 2026-12-23, not kept) | the model gave 2.6 mV at sf_hot and 1.8 mV at ff_hot; the bench showed the gate 3.0 mV to 3.8 mV below a one-period idle, which also has the bias's recovery in it. `tests/model.test`, `model.startup-hand`, checks I t / C |
 | leakage on a latch node | the first cut's `.op` decks of the two off pfets (`doc/first_cut.md`) | 11.9 nA at fs_hot in both |
 | area | the cell as drawn by Magic, for a test record, the sized record and about twenty changed ones (`tests/area.test`) | exact |
@@ -59,13 +61,13 @@ The sizer raises each predicted figure by the model's worst error so far against
 
 | Figure | Worst case | Factor or addition |
 |---|---|---|
-| offset sigma | the first cut, 1.39 mV against 1.40 mV | 1.0072 |
-| systematic offset | -0.25 mV without mismatch at the hot corners | 0.25 mV added |
+| offset sigma | the sized cell, 1.411 mV against 1.431 mV | 1.0142 |
+| systematic offset | -0.25 mV without mismatch at the hot corners on the cell before the equaliser | 0.25 mV added |
 | decision time | 32.1 ns against 46.7 ns at fs_hot, 1.2 of the bias | 1.455 |
 | energy | 207.5 fJ against 220.5 fJ on the earlier sized cell at sf_hot, 1.2 of the bias | 1.0627 |
 | powered-down current | 0.66 nA against 0.71 nA on the earlier sized cell, and 0.02 nA to 0.07 nA read where the model gives less | 1.076 and 0.07 nA added |
 
-The offset figure of the sized cell is taken as the pooled 480 samples of the two draws of the same differential circuit, not the one run alone. That one run, 1.481 mV, would put the factor at 1.053. The sizer was not run with that factor. Adding the 0.25 mV of systematic offset to the total raises the bound by a similar 3 %, and with it the sizer traded about 3 % more energy for a 0.2 % lower offset bound and returned a cell that drew 205.8 fJ at ff_hot after extraction (record 7 of `doc/energy.md`). So the choice matters, and it is written here as the one made.
+The offset factor comes from the check's own 240 samples of the sized cell, taken alone. Its 95 % interval is 1.31 mV to 1.57 mV, so the factor mostly measures the draw. Pooling the sign-off's 40 samples with them would put the model 0.2 % high. Adding the 0.25 mV of systematic offset to the total raises the bound by about 3 %, and with it the sizer traded about 3 % more energy for a 0.2 % lower offset bound on the cell before the equaliser and returned a cell that drew 205.8 fJ at ff_hot after extraction (record 7 of `doc/energy.md`). So the choice matters, and it is written here as the one made.
 
 ## Not in the model yet
 
