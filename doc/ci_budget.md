@@ -28,6 +28,22 @@ Other jobs used the other six cores during both runs. The times of the parts are
 
 The prediction check's Monte Carlo took 514 s of CPU for its 240 samples (about 2.1 s a sample with the offset bench's KLU solver) and about 4.5 min of wall time on the two cores, and the whole check 603 s of CPU. The sign-off on its 71 spec runs and four faults took about 3 min less than before, which pays for most of the Monte Carlo. `make` alone, on a fresh clone of be39918 with an empty HOME and six cores (`HOME=$(mktemp -d) make JOBS=6`), exited 0 in 9 min 52 s.
 
+## Run with the equaliser and the residue bench
+
+`.ci/run` on a fresh clone of 003d872 (the equaliser and the residue bench), run the same way, passed with `843 passed, 0 failed` and the sign-off OPEN with only pending rows open, in 60 min 25 s of wall time and 106.1 min of CPU (101.8 min user, 4.2 min system). No other job ran on the machine. The machine ran at about half the speed of the runs above that day: the unchanged table build took 490 s of CPU against 248 s, and `make size` on six cores with a record of the same search took 26 min of CPU there against about 15 min before. The run therefore shows neither that the 60 min are kept nor that they are not, and the `kowcompsizer:ci-budget` row says so.
+
+| Part | 003d872, wall time on two cores |
+|---|---|
+| apt-get, `make lut`, figures, plots | 4.2 min |
+| our tests (the residue bench's three stand-in runs included) | 13.8 min |
+| `make size` | 16.8 min |
+| views and layout | a few seconds |
+| sign-off, now with the residue bench at nine corners | 16.3 min (faults 368 s) |
+| `make check` | 8.1 min |
+| `make gate-step`, `make energy-study` | 0.9 min |
+
+One run of the residue bench on the extracted cell (135 us, 2 ns step limit) took 57.4 s of CPU with one thread, measured alone with `/usr/bin/time` on a copy of the sign-off's tt run of ba1022f, so its nine runs add about 8.6 min of CPU to the sign-off at the speed of the runs above.
+
 ## Earlier runs
 
 `.ci/run` was run in a fresh clone of commit f988acf, with an empty HOME, pinned to two cores (`taskset -c 0,1`, with `/usr/bin/time -v`), while another CI run of the same commit used the other six cores. It passed (`710 passed, 0 failed`, sign-off verdict OPEN with only pending rows open) in 29 min 43 s of wall time and 51.8 min of CPU (49.5 min user, 2.3 min system). The times of its parts are read from the modification times of the files and folders that the run left in `build/`.
