@@ -42,10 +42,8 @@ namespace eval kowcompsizer::topology {
     # clock switch, of the reset pfets and of the equaliser is written RESET
     # and stands for rst or clk. The pair lines must match units, which the
     # record check holds at 4. The equaliser joins the two integration nodes
-    # through the reset, so that a decision leaves no difference between
-    # them for the next one: the latch nfets alone precharge them only to
-    # where their current runs into subthreshold, and after a large decision
-    # one node stood some 350 mV above the other at the next evaluate edge.
+    # through the reset, because the latch nfets alone stop charging them in
+    # subthreshold and leave them apart after a large decision.
     variable common {
         xpair_p1        pair            nfet  dip     inp    tail     vss
         xpair_p2        pair            nfet  dip     inp    tail     vss

@@ -6,7 +6,7 @@
 
 The sizer chose the latch-node cut and the clock gated by the controller (see below), so the cell differs from the first cut of `doc/first_cut.md` in two places. The tail is cut by two half stacks of series nfets between `tail_a` and `tail_b`, gated by the latch nodes, so the tail stops as soon as either latch node falls. The stacks have the latch nodes in swapped order (`xcut_p1` gated by `lp` over `xcut_p2` gated by `ln`, and `xcut_n1` gated by `ln` over `xcut_n2` gated by `lp`), so `lp` and `ln` see the same gates. There is no NAND and no reset driver in the cell, and `clk` drives the reset pfets and the clock switch directly. The controller must therefore hold `clk` low while `en` is low, which the port table states.
 
-The integration nodes `dip` and `din` are precharged through the latch nfets, and one pfet of 0.42/0.35 um, the equaliser `xequalize`, joins them while `clk` is low. The latch nfets alone stop charging once their current runs into subthreshold, so a large decision used to leave one node some 350 mV above the other at the next evaluate edge, and a small input of the other sign that followed was decided wrongly. The equaliser's gate is `clk`, so it also adds to the clock load. The sizer keeps it at its start size, because the model sees one decision at a time and cannot weigh what it buys. The residue bench (`benches/residue.sp`, written by `benches/residue_deck.tcl`) runs the conversions of codes 0xBF, 0x40, 0xDF, 0x20, 0xEF and 0x10, where a residue of half an LSB follows a large one of the other sign, and the sign-off's `residue_decisions` row allows no wrong decision at any corner.
+The integration nodes `dip` and `din` are precharged through the latch nfets, and one pfet of 0.42/0.35 um, the equaliser `xequalize`, joins them while `clk` is low. The latch nfets alone stop charging once their current runs into subthreshold, so without the equaliser a large decision leaves one node some 350 mV above the other at the next evaluate edge, and a small input of the other sign that follows is decided wrongly. The equaliser's gate is `clk`, so it also adds to the clock load. The sizer keeps it at its start size, because the model sees one decision at a time and cannot weigh what it buys. The residue bench (`benches/residue.sp`, written by `benches/residue_deck.tcl`) runs the conversions of codes 0xBF, 0x40, 0xDF, 0x20, 0xEF and 0x10, where a residue of half an LSB follows a large one of the other sign, and the sign-off's `residue_decisions` row allows no wrong decision at any corner.
 
 | Port | Direction | Function |
 |---|---|---|
